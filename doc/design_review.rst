@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, each working concrete cases through it
+(headroom, range, start-up, sequences, budgets and CPU time). Each finding below was shown with a
+failing case, and the plan was changed before design work began. A second reading of the plan added
+the cases S1 to S4. The last column names the test or run that covers the case in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Two sg13_hv diode drops above the zero-TC point take about 2.5 V, so at VDDIO 3.0 V the
+       stack output lies below the reference and the PMOS code is stuck at 7.
+     - blocking
+     - One diode per detector. The diode foot sits 1.0 to 1.6 V above ground.
+     - Detector sweep (doc/det_sweep.csv), startup bench (stack outputs at every corner), order
+       bench, top bench at VDDIO 3.0 V.
+   * - R2
+     - A 4-bit count with Cs:Ca of 2:16 either merges tt and ff or saturates at tt and 3.0 V.
+     - blocking
+     - 5-bit step counter saturating at 24, Cs:Ca 2:32, VREF 0.55 V, V0 = 32/41 of VREF. The
+       sweep gives counts of 4.3 to 20.3 over every condition.
+     - Detector sweep, order bench, edge-rate rows at both VDDIO ends.
+   * - R3
+     - With one diode and the first divider, VS reached 1.19 V, above VDD, and forward-biased the
+       well of an sg13_lv sampling switch.
+     - degrading
+     - The divider is set so that VS stays at or below 0.96 V over every condition, under
+       VDD - 0.1 V = 0.98 V at the lowest VDD.
+     - Startup bench prints the highest VS against VDD - 0.1 V (vs_margin_mv); detector sweep.
+   * - R4
+     - An NMOS diode near its zero-TC density moves VS by under half a count from -40 to 105 C,
+       while the output stage loses a quarter of its drive.
+     - degrading
+     - The diodes run at about 1.3 V of overdrive, where VGS rises by 0.2 V from -40 to 105 C.
+       The divider is rppd alone; see the note on the rhigh leg below.
+     - Edge-rate rows at -40 and 105 C at every corner.
+   * - R5
+     - Flip-flops, gates, the clock gate and a phase generator on the raw clock draw 2.1 to 3.2 uA
+       in power-down at ff and 105 C.
+     - blocking
+     - One clock gate at the pin, phases on the gated clock, one shared counter, at most 20
+       flip-flops.
+     - Powerdown bench with the synthesised logic in transistors at every corner; the top bench
+       counts a strobe while PD is high as a fault.
+   * - R6
+     - READY cleared only by PD can power up high, and the OE shifter can settle high when VDDIO
+       rises first, so the pad drives before READY.
+     - blocking
+     - RESETB clears the sequence and READY. Every level shifter powers up with its output low.
+     - Top bench ramps VDDIO before VDD and counts pad drive before READY; reset test in Icarus.
+   * - R7
+     - Ca floats during power-down and sits below 0.4 V for the first 100 ns after PD falls.
+     - blocking
+     - Ca is held at its reference while PD is high.
+     - Row accumulator_low over the top run.
+   * - R8
+     - The first strobe sees V0 and the last decision is registered a cycle later, so the count
+       phase is two cycles longer than planned.
+     - minor
+     - The count phase is budgeted as saturation plus two cycles, 33 cycles in all.
+     - Logic bench checks the latched code against the table at ceil(n*) for n* near 1, 12 and 24.
+   * - R9
+     - The first CI time estimate was about five times too low.
+     - degrading
+     - CPU time of one tt run of each bench is recorded (doc/cpu_time.rst); the clock stops after
+       READY and decks save only the nodes they measure.
+     - doc/cpu_time.rst; CI prints its wall time.
+   * - S1
+     - After one wake-up, READY and the done state were never cleared, so a later wake-up drove the
+       pad with old codes without measuring, and a PD rise during counting froze the stacks on.
+     - blocking
+     - PD high clears the sequence, the synchroniser, READY and DET_EN at once, but not the codes.
+     - Top bench: a wake-up interrupted during counting, a full one, then PD high and a third
+       wake-up that must measure again; logic bench.
+   * - S2
+     - One edge-rate figure stood for two edges against a two-sided limit, so an edge outside the
+       window could hide behind the other.
+     - degrading
+     - The top bench's edge_vns is the rising or falling rate farthest from 1.5 V/ns.
+     - Own tests of the edge selection with unequal edges in both orders.
+   * - S3
+     - Power-down current judged on the synthesised netlist misses the cells that the flow adds
+       (clock-tree, port and hold buffers).
+     - degrading
+     - The powerdown bench must run on the routed netlist once the flow exists.
+     - Not built yet: the OpenROAD flow is pending, and so is this case.
+   * - S4
+     - Encoder tables fitted to schematic counts can put a boundary where the extracted core
+       counts one less, which moves the edge rate out of its window unseen.
+     - degrading
+     - The tables must be refitted to the extracted core's counts, and the edge-rate conditions
+       rerun with the extracted core's codes.
+     - Not built yet: the drawn core is pending, and so is this case.
+
+The rhigh leg of the divider
+----------------------------
+
+The plan put rppd over rhigh so that the divider ratio falls when hot. The detector sweep showed
+that the ratio then also moves with the resistor corner, and the corners pair ff with res bcs and ss
+with res wcs. At ff the rhigh leg lowers VS and the count reads the device as weaker, against the
+direction of the process shift. With both legs of rppd the ratio holds at every resistor corner,
+and the diodes' own overdrive supplies the temperature slope.

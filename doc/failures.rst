@@ -1,0 +1,33 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and fix.
+
+Detector divider against the resistor corner
+--------------------------------------------
+
+With a low-current diode (2 um by 0.45 um) and a divider of rppd over rhigh, the fit of the
+stack output against the output unit's current left errors of -20 to +25 percent (NMOS) and -29 to
++43 percent (PMOS), worst at ff. Cause: the diode near its zero-TC point senses threshold but not
+mobility, and the rhigh leg moves the divider ratio with the resistor corner, which the corners pair
+with the process (ff with res bcs), so the count read ff as weaker than tt. Fix: a narrow diode
+(0.3 um by 0.45 um NMOS, 0.6 um by 0.4 um PMOS) at about 1.3 V of overdrive and a divider of rppd
+alone. The errors fell to -13 to +17 percent (NMOS) and -23 to +28 percent (PMOS). Run: detector
+sweep, schematic, against a 10 um output-type device at half swing.
+
+Count saturated at the weakest condition
+----------------------------------------
+
+With Cs:Ca 2:24, Cd 9 units and VREF 0.58 V, the weakest condition (ss, 105 C, VDDIO 3.0 V) gave
+VS only 20 mV above VREF and a count of 26.7, past saturation. Cause: VS spans 1.6 to 1 over the
+conditions, and the count grows as the log of 1/(VS - VREF). Fix: VREF 0.55 V, Ca 32 units and
+Cd 9 units (V0 0.429 V), which gives counts of 4.3 to 20.3. Run: detector sweep, schematic.
+
+Sampling switch too weak when slow and cold
+-------------------------------------------
+
+At ss, -40 C and VDD 1.08 V the whole circuit latched Pcode 7 where the detector sweep predicted a
+count of 13 (code 4). Cause: the 0.5 um transmission gates that sample VS onto Cs see only 0.43 V
+of NMOS and 0.65 V of PMOS gate drive at a 0.65 V input, so Cs charged to 0.60 V of the 0.655 V in
+one PH1 phase and each step fell short. Fix: 2 um sampling and sharing gates, after which Cs
+reaches VS within the phase and the count is 13. Run: top bench, schematic, ss at -40 C and 3.0 V.

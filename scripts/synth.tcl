@@ -1,0 +1,34 @@
+# yosys -c scripts/synth.tcl
+# Maps espel_ctrl onto the sg13g2 standard cells and writes build/synth/espel_ctrl.v.
+
+if {![info exists ::env(PDK_ROOT)]} {
+    puts stderr "PDK_ROOT is not set"
+    exit 1
+}
+set root    [file dirname [file dirname [file normalize [info script]]]]
+set liberty [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
+set output  [file join $root build synth espel_ctrl.v]
+file mkdir [file dirname $output]
+
+yosys read_liberty -lib $liberty
+yosys read_slang --top espel_ctrl [file join $root rtl espel_ctrl.sv]
+
+# keep the hand-made state code, whose single-bit steps suit the decoded controls
+yosys synth -top espel_ctrl -flatten -nofsm
+
+# flip-flops and the gate latch
+# Scan flip-flops are left out, so the two code bits that reset to one get an inverted reset flip-flop.
+yosys dfflibmap -liberty $liberty -dont_use sg13g2_sdf*
+
+# gates
+yosys abc -liberty $liberty
+yosys opt_clean -purge
+
+# constants on tie cells, one buffer where two outputs would share a net
+yosys hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
+yosys insbuf -buf sg13g2_buf_1 A X
+yosys opt_clean -purge
+yosys check -assert
+
+yosys tee -o [file join $root build synth espel_ctrl.stat] stat -liberty $liberty
+yosys write_verilog -noattr -noexpr -nohex -nodec $output

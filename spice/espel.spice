@@ -1,0 +1,61 @@
+* espel top level: logic, core, level shifters, pre-driver and output stage
+.subckt espel DOUT PD RESETB CLK VREFN VREFP PAD NCODE2 NCODE1 NCODE0 PCODE2 PCODE1 PCODE0 READY
++ VDD VDDIO VSS
+
+* logic, bound to its rtl or gate view by the testbench
+xctrl CLK PD RESETB cmpn cmpp gclk_l det_en_l hold_l clr_l share_l cnt_l ready_l
++ nc2_l nc1_l nc0_l pc2_l pc1_l pc0_l VDD VSS espel_ctrl
+
+* output buffers of the logic; buf_1 where one level shifter or a pin is the load
+xbgclk gclk gclk_l VDD VSS sg13g2_buf_2 $ phase generator over the core's width
+xbdet det_en det_en_l VDD VSS sg13g2_buf_1
+xbhold hold hold_l VDD VSS sg13g2_buf_2 $ four transmission gates in two detectors
+xbclr clr clr_l VDD VSS sg13g2_buf_1
+xbshare share share_l VDD VSS sg13g2_buf_2 $ as xbhold
+xbcnt cnt cnt_l VDD VSS sg13g2_buf_1
+xbready READY ready_l VDD VSS sg13g2_buf_1
+xbnc2 NCODE2 nc2_l VDD VSS sg13g2_buf_1
+xbnc1 NCODE1 nc1_l VDD VSS sg13g2_buf_1
+xbnc0 NCODE0 nc0_l VDD VSS sg13g2_buf_1
+xbpc2 PCODE2 pc2_l VDD VSS sg13g2_buf_1
+xbpc1 PCODE1 pc1_l VDD VSS sg13g2_buf_1
+xbpc0 PCODE0 pc0_l VDD VSS sg13g2_buf_1
+
+xcore enb hold clr share gclk cnt VREFN VREFP cmpn cmpp VDD VDDIO VSS espel_core
+
+* level shifters
+xlsdet det_en det_en_h enb VDD VDDIO VSS espel_ls
+xlsdout DOUT dout_h doutb_h VDD VDDIO VSS espel_ls
+xlsoe READY oe_h oeb_h VDD VDDIO VSS espel_ls
+xlsn0 NCODE0 nc0_h nc0b_h VDD VDDIO VSS espel_ls
+xlsn1 NCODE1 nc1_h nc1b_h VDD VDDIO VSS espel_ls
+xlsn2 NCODE2 nc2_h nc2b_h VDD VDDIO VSS espel_ls
+xlsp0 PCODE0 pc0_h pc0b_h VDD VDDIO VSS espel_ls
+xlsp1 PCODE1 pc1_h pc1b_h VDD VDDIO VSS espel_ls
+xlsp2 PCODE2 pc2_h pc2b_h VDD VDDIO VSS espel_ls
+
+xpredrv dout_h oe_h nc0_h nc1_h nc2_h pc0_h pc1_h pc2_h pgb pg0 pg1 pg2 ngb ng0 ng1 ng2
++ VDDIO VSS espel_predrv
+xout pgb pg0 pg1 pg2 ngb ng0 ng1 ng2 PAD VDDIO VSS espel_out
+
+* wiring estimates
+cgclk gclk VSS 15f
+chold hold VSS 15f
+cclr clr VSS 10f
+cshare share VSS 15f
+ccnt cnt VSS 10f
+cenb enb VSS 10f
+ccmpn cmpn VSS 10f
+ccmpp cmpp VSS 10f
+cdout dout_h VSS 20f
+coe oe_h VSS 20f
+cpgb pgb VSS 30f
+cpg0 pg0 VSS 15f
+cpg1 pg1 VSS 20f
+cpg2 pg2 VSS 30f
+cngb ngb VSS 30f
+cng0 ng0 VSS 15f
+cng1 ng1 VSS 20f
+cng2 ng2 VSS 30f
+cpad PAD VSS 150f
+.ends espel
