@@ -1,17 +1,18 @@
 espel detectors: stack settling after enable, and the stack outputs
 .param vref=0.55
 
-vvddio vddio 0 {vddio}
-vvdd vdd 0 {vdd}
+* supplies ramp up first, since a cold latch at ss finds no operating point with both at full value
+vvddio vddio 0 pwl(0 0 50n {vddio})
+vvdd vdd 0 pwl(0 0 50n 0 100n {vdd})
 
 * det_en through its level shifter, as in the macro
-vden den_s 0 pwl(0 0 100n 0 100.2n {vdd})
+vden den_s 0 pwl(0 0 300n 0 300.2n {vdd})
 rden den_s den 200
 xls den den_h enb vdd vddio 0 espel_ls
 cenb enb 0 10f
 
 * controls as during settling: ca held, cd cleared, clock stopped
-vhold hold_s 0 {vdd}
+vhold hold_s 0 pwl(0 0 50n 0 100n {vdd})
 rhold hold_s hold 200
 vshare share_s 0 0
 rshare share_s share 200
@@ -30,11 +31,11 @@ ccmpp cmpp 0 5f
 .control
 set num_threads=1
 save v(den) v(vdd) v(xcore.xndet.vs) v(xcore.xpdet.vs) i(vvddio)
-tran 0.05n 600n
+tran 0.05n 800n
 
-meas tran t_en when v(den)=0.6 rise=1
-meas tran vs_n_v find v(xcore.xndet.vs) at=590n
-meas tran vs_p_v find v(xcore.xpdet.vs) at=590n
+meas tran t_en when v(den)=0.6 rise=1 td=200n
+meas tran vs_n_v find v(xcore.xndet.vs) at=790n
+meas tran vs_p_v find v(xcore.xpdet.vs) at=790n
 let lo_n = 0.99 * vs_n_v
 let hi_n = 1.01 * vs_n_v
 let lo_p = 0.99 * vs_p_v
@@ -61,8 +62,8 @@ end
 
 * highest stack output against the sampling switch's limit
 let vs_high = (vs_n_v gt vs_p_v) * vs_n_v + (vs_n_v le vs_p_v) * vs_p_v
-let vs_margin_mv = (v(vdd)[0] - 0.1 - vs_high) * 1000
-meas tran istack avg i(vvddio) from=400n to=590n
+let vs_margin_mv = (v(vdd)[length(v(vdd)) - 1] - 0.1 - vs_high) * 1000
+meas tran istack avg i(vvddio) from=600n to=790n
 let istack_ua = -istack * 1e6
 print settle_ns vs_n_v vs_p_v vs_margin_mv istack_ua
 .endc

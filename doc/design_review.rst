@@ -26,7 +26,7 @@ the cases S1 to S4. The last column names the test or run that covers the case i
      - A 4-bit count with Cs:Ca of 2:16 either merges tt and ff or saturates at tt and 3.0 V.
      - blocking
      - 5-bit step counter saturating at 24, Cs:Ca 2:32, VREF 0.55 V, V0 = 32/41 of VREF. The
-       sweep gives counts of 4.3 to 20.3 over every condition.
+       sweep gives counts of 4.2 to 19.2 over every condition.
      - Detector sweep, order bench, edge-rate rows at both VDDIO ends.
    * - R3
      - With one diode and the first divider, VS reached 1.19 V, above VDD, and forward-biased the

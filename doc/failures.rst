@@ -31,3 +31,13 @@ count of 13 (code 4). Cause: the 0.5 um transmission gates that sample VS onto C
 of NMOS and 0.65 V of PMOS gate drive at a 0.65 V input, so Cs charged to 0.60 V of the 0.655 V in
 one PH1 phase and each step fell short. Fix: 2 um sampling and sharing gates, after which Cs
 reaches VS within the phase and the count is 13. Run: top bench, schematic, ss at -40 C and 3.0 V.
+
+Codes of tt and ff equal at 27 C
+--------------------------------
+
+With the encoder fitted to the plain equation's counts, the order bench gave Ncode and Pcode 2 at
+both tt and ff, and row codes_ordered read 2 violations. Cause: the whole core counts lower than the
+equation (7 at tt where it gives 7.26, 6 at ff), so tt and ff fell into the same code step. Fix: the
+sweep takes the comparator trip 3.5 mV below VREF, as the whole circuit shows, and the fit gives
+counts 7 and 8 a higher code than the count below. The order bench then reads no violation. Run:
+order bench, schematic, five processes at 27 C.

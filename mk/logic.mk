@@ -17,5 +17,5 @@ build/synth/espel_ctrl.spice: build/synth/espel_ctrl.v scripts/gates2spice.tcl
 logic: build/espel_ctrl.vvp build/synth/espel_ctrl.v build/synth/espel_ctrl.spice
 
 logic-bench:
-	tclsh scripts/logic_bench.tcl
-	tclsh scripts/logic_reset.tcl
+	tclsh scripts/icarus_bench.tcl tb_espel_ctrl failures
+	tclsh scripts/icarus_bench.tcl tb_reset unknown_outputs

@@ -2,14 +2,14 @@
 .subckt espel_comp INP INN CLK OUT VDD VSS
 
 * input switches
-* The gates float while the latch evaluates, so the channel charge of the input pair stays off INP
-* (under 1 mV on 1.8 pF instead of about 16 mV). Each gate node adds one 5 x 5 um cmim unit to INP
+* the gates float while the latch evaluates, so the channel charge of the input pair stays off INP
+* (under 1 mV on 1.8 pF instead of about 16 mV). each gate node adds one 5 x 5 um cmim unit to INP
 * while CLK is low.
 xmpass_pn INP pass gate_p VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ low end of 0.45-0.9 V
-xmpass_pp INP pass_b gate_p VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ settles 30 mV steps to 0.1 mV at ss, -40 C
+xmpass_pp INP pass_b gate_p VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ settles a 30 mV step within the low half at ss, -40 C
 xmpass_nn INN pass gate_n VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as inp side
 xmpass_np INN pass_b gate_n VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as inp side
-xchold_p gate_p VSS cap_cmim w=5u l=5u $ one accumulator unit, keeps the floating gate near 0.2 V overdrive
+xchold_p gate_p VSS cap_cmim w=5u l=5u $ one accumulator unit, limits the gate droop as the channel forms
 xchold_n gate_n VSS cap_cmim w=5u l=5u $ as inp side
 
 * strongarm latch
@@ -20,14 +20,14 @@ xmln_p latch_p latch_n drain_p VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.7
 xmln_n latch_n latch_p drain_n VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ as p side
 xmlp_p latch_p latch_n VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 2 um2, matters most at ff, 105 C
 xmlp_n latch_n latch_p VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ as p side
-xmreset_p latch_p eval VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ precharge in 0.3 ns
-xmreset_n latch_n eval VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ precharge in 0.3 ns
-xmreset_dp drain_p eval VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ precharge in 0.3 ns
-xmreset_dn drain_n eval VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ precharge in 0.3 ns
+xmprecharge_p latch_p eval VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ precharge in 0.3 ns
+xmprecharge_n latch_n eval VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ precharge in 0.3 ns
+xmprecharge_dp drain_p eval VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ precharge in 0.3 ns
+xmprecharge_dn drain_n eval VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ precharge in 0.3 ns
 
 * switch and evaluate timing
-* The switches open before eval rises and close 0.8 to 1.7 ns after it falls, once the input pair
-* has left inversion. Closing earlier returns its charge to INP as a dip.
+* the switches open before eval rises and close 0.8 to 1.7 ns after it falls, once the input pair
+* has left inversion. closing earlier returns its charge to INP as a dip.
 xmclk_n clk_b CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ min
 xmclk_p clk_b CLK VDD VDD sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.2 um for hot leakage
 xmdelay1_n delay1 clk_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ min
@@ -41,23 +41,22 @@ xmpass_on_nb pass_on clk_late VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0
 xmpass_on_pa pass_on_x CLK VDD VDD sg13_lv_pmos w=0.6u l=0.2u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ two in series
 xmpass_on_pb pass_on clk_late pass_on_x VDD sg13_lv_pmos w=0.6u l=0.2u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ two in series
 xmpass_b_n pass_b pass_on VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ min
-xmpass_b_p pass_b pass_on VDD VDD sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 1 um switch gate
+xmpass_b_p pass_b pass_on VDD VDD sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ two switch gates
 xmpass_n pass pass_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ min
-xmpass_p pass pass_b VDD VDD sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 1 um switch gate
-xmeval_na eval clk_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives tail and four resets
-xmeval_nb eval pass VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives tail and four resets
+xmpass_p pass pass_b VDD VDD sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ two switch gates
+xmeval_na eval clk_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives tail and four precharge gates
+xmeval_nb eval pass VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives tail and four precharge gates
 xmeval_pa eval_x clk_b VDD VDD sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two in series, 10 fF load
 xmeval_pb eval pass eval_x VDD sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two in series, 10 fF load
 
 * decision latch
-* The set and reset inverters have a low threshold, so the common dip of both latch nodes does not
-* reach the sr latch.
+* set and reset switch at a low threshold, so the common dip of both latch nodes does not reach
+* the sr latch.
 xmset_n set latch_p VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ strong pull-down, low threshold
 xmset_p set latch_p VDD VDD sg13_lv_pmos w=0.3u l=0.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak pull-up, low threshold
-xmreset_on_n reset latch_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as set
-xmreset_on_p reset latch_n VDD VDD sg13_lv_pmos w=0.3u l=0.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as set
-
-* The q side pulls down harder, so a dc solve settles the latch instead of leaving it balanced.
+xmreset_n reset latch_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as set
+xmreset_p reset latch_n VDD VDD sg13_lv_pmos w=0.3u l=0.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as set
+* the q side pulls down harder, which breaks the tie when the supply ramps up.
 xmq_na q reset VSS VSS sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ 0.4 um, see above
 xmq_nb q q_b VSS VSS sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ 0.4 um, see above
 xmq_pa q_x reset VDD VDD sg13_lv_pmos w=0.6u l=0.2u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ two in series
@@ -66,6 +65,6 @@ xmq_b_na q_b set VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28
 xmq_b_nb q_b q VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ min
 xmq_b_pa q_b_x set VDD VDD sg13_lv_pmos w=0.6u l=0.2u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ two in series
 xmq_b_pb q_b q q_b_x VDD sg13_lv_pmos w=0.6u l=0.2u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ two in series
-xmout_n OUT q_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 8 fF in 0.1 ns
-xmout_p OUT q_b VDD VDD sg13_lv_pmos w=0.6u l=0.2u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 8 fF in 0.1 ns
+xmout_n OUT q_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 8 fF load
+xmout_p OUT q_b VDD VDD sg13_lv_pmos w=0.6u l=0.2u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 8 fF load
 .ends espel_comp

@@ -16,22 +16,22 @@ xmtwo_pb two_y one_late two_x VDD sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=
 xmtwo_pc two CLK two_y VDD sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ three in series
 
 * output drivers
-xmph1b_n PH1B one VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 10 fF in 80 ps
-xmph1b_p PH1B one VDD VDD sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 10 fF in 80 ps
+xmph1b_n PH1B one VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ two transmission gates, 10 fF
+xmph1b_p PH1B one VDD VDD sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two transmission gates, 10 fF
 xmone_b_n one_b one VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ min
 xmone_b_p one_b one VDD VDD sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ min, leakage
-xmph1_n PH1 one_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 10 fF in 80 ps
-xmph1_p PH1 one_b VDD VDD sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 10 fF in 80 ps
-xmph2b_n PH2B two VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 10 fF in 80 ps
-xmph2b_p PH2B two VDD VDD sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 10 fF in 80 ps
+xmph1_n PH1 one_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ two transmission gates, 10 fF
+xmph1_p PH1 one_b VDD VDD sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two transmission gates, 10 fF
+xmph2b_n PH2B two VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ two transmission gates, 10 fF
+xmph2b_p PH2B two VDD VDD sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two transmission gates, 10 fF
 xmtwo_b_n two_b two VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ min
 xmtwo_b_p two_b two VDD VDD sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ min, leakage
-xmph2_n PH2 two_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 10 fF in 80 ps
-xmph2_p PH2 two_b VDD VDD sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 10 fF in 80 ps
+xmph2_n PH2 two_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ two transmission gates, 10 fF
+xmph2_p PH2 two_b VDD VDD sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two transmission gates, 10 fF
 
 * non-overlap delays
-* Each phase comes back through an rc of about 1 ns, so the other phase starts 1.1 to 2.3 ns after
-* this one has fully stopped. The feedback is taken from PH1 and PH2, whose inverters switch last.
+* each phase comes back through an rc of about 1 ns, so the other phase starts 1.1 to 2.3 ns after
+* this one has fully stopped. the feedback is taken from PH1 and PH2, whose inverters switch last.
 xmdelay1a_n delay1_r PH1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ min
 xmdelay1a_p delay1_r PH1 VDD VDD sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ min, leakage
 xrdelay1 delay1_r delay1_c VSS rppd w=0.5u l=70u b=0 $ 36 kohm, +170 ppm/K
@@ -46,8 +46,8 @@ xmdelay2b_n two_late delay2_c VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0
 xmdelay2b_p two_late delay2_c VDD VDD sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ min, leakage
 
 * enable latch
-* It opens only after one has fallen, so enable never changes while STB can be high, and it closes
-* one gate after CLK rises. EN must therefore change at least 0.2 ns after CLK rises.
+* it opens only after one has fallen, so enable never changes while STB can be high. it closes one
+* gate after CLK rises, so EN must change at least 0.2 ns after that edge.
 xmopen_na open CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ min
 xmopen_nb open one VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ min
 xmopen_pa open_x CLK VDD VDD sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ two in series

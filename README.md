@@ -41,7 +41,37 @@ synthesised sg13g2 netlist in transistors in the current benches.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no layout is drawn yet). They come from `signoff run
+signoff/espel.toml` in a clean clone of commit 489698d, except the startup rows, which come from
+`signoff sim signoff/espel.toml startup` at the five corners after the startup deck was given a
+supply ramp (its ss run had found no operating point). Rows at every corner also run at -40 and
+105 C and at VDDIO 3.0 and 3.6 V.
+
+| row | limit | worst | unit | where | range | status |
+|---|---|---|---|---|---|---|
+| function_typical (faults) | at most 0 | 0 | | tt | 0 | met |
+| function (faults) | at most 0 | 0 | | every corner | 0 | met |
+| edge_rate | 1.0 to 2.0 | 1.024 | V/ns | ss, 105 C, 3.6 V | 1.024 to 1.866 | met |
+| edge_rate_tight (stretch) | 1.2 to 1.8 | 1.024 | V/ns | ss, 105 C, 3.6 V | 1.024 to 1.866 | missed, 5 of 20 outside |
+| ready_time | at most 2.0 | 1.351 | us | ss, 105 C, 3.0 V | 0.601 to 1.351 | met |
+| accumulator_low | at least 0.4 | 0.424 | V | ss, -40 C, 3.0 V | 0.424 to 0.433 | met |
+| accumulator_high | at most 0.9 | 0.602 | V | sf, -40 C, 3.6 V | 0.556 to 0.602 | met |
+| prbs7_100 | at least 90 | 100 | % | every corner | 100 | met |
+| prbs7_150 (stretch) | at least 90 | 99.95 | % | ff | 99.95 to 99.99 | met |
+| powerdown_current | at most 2 | 1.710 | uA | ff | 0.004 to 1.710 | met |
+| detection_current | at most 200 | 107.6 | uA | tt | | met |
+| codes_ordered | at most 0 | 0 | | five processes at 27 C | | met |
+| detector_startup | at most 100 | 1.64 | ns | sf | 1.23 to 1.64 | met (signoff sim) |
+| stack_headroom (own row) | at least 0 | 312 | mV | ss | 312 to 358 | met (signoff sim) |
+| comparator_offset | sigma at most 5 | 1.97 | mV | tt, 20 seeds | | met |
+| logic_bench | at most 0 | 0 | | RTL | | met |
+| logic_reset | at most 0 | 0 | | RTL | | met |
+| model_agreement | at most 10 | | % | | | not built yet |
+| flow_setup_slack, flow_hold_slack, flow_violations | | | | | | not built yet |
+
+At tt the macro latches Ncode 2 and Pcode 3 (both counts 7), READY rises 0.75 us after PD falls,
+and the edges are 1.52 V/ns rising and 1.34 V/ns falling. Every figure that is not met, and every part not
+built yet, is listed in signoff/pending.
 
 ## Use
 
