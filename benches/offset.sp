@@ -1,5 +1,5 @@
 espel comparator: input-referred offset from a slow ramp
-* the ramp rises 0.1 mV per 50 ns strobe, so offset_mv resolves 0.1 mV over +-12 mV
+* The ramp rises 0.1 mV per 50 ns strobe, so offset_mv resolves 0.1 mV over +-12 mV.
 .include $ROOT/spice/espel_comp.spice
 .param vref=0.55
 .param span=12m
@@ -23,13 +23,12 @@ cinp inp 0 1.8p
 xdut inp inn clk out vdd 0 espel_comp
 cout out 0 8f
 
-* looser tolerances stop some mismatch samples with a too small timestep at a clock edge
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=3e-4 klu
 
 .control
 set num_threads=1
 save v(out) v(inp) v(inn) v(vdd)
-tran 20n 12.3u
+tran 5n 12.3u
 let half = v(vdd)[0] / 2
 meas tran t_flip when v(out)=$&half rise=1 td=300n
 meas tran v_inp find v(inp) at=$&t_flip
