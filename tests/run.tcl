@@ -34,11 +34,11 @@ proc figure {output name} {
 }
 
 # edge selection
-foreach {log expected} {edges_fast_fall.log 2.2 edges_fast_rise.log 2.2 edges_slow_rise.log 0.9} {
+foreach {log expected} {edges_fast_fall.txt 2.2 edges_fast_rise.txt 2.2 edges_slow_rise.txt 0.9} {
     lassign [run_script $root/scripts/edge_pick.tcl $cases/$log] status output
     check "edge_pick $log" {$status == 0 && abs([figure $output edge_vns] - $expected) < 1e-6}
 }
-foreach log {edges_missing_fall.log edges_garbled.log no_such_file.log} {
+foreach log {edges_missing_fall.txt edges_garbled.txt no_such_file.txt} {
     lassign [run_script $root/scripts/edge_pick.tcl $cases/$log] status output
     check "edge_pick refuses $log" {$status != 0 && [figure $output edge_vns] eq ""}
 }
