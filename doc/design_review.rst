@@ -34,7 +34,8 @@ the cases S1 to S4. The last column names the test or run that covers the case i
      - degrading
      - The divider is set so that VS stays at or below 0.96 V over every condition, under
        VDD - 0.1 V = 0.98 V at the lowest VDD.
-     - Startup bench prints the highest VS against VDD - 0.1 V (vs_margin_mv); detector sweep.
+     - The project's own row stack_headroom (startup bench, VDD - 0.1 V less the higher VS) at
+       every corner, with the planted fault divider_leg_rhigh; detector sweep.
    * - R4
      - An NMOS diode near its zero-TC density moves VS by under half a count from -40 to 105 C,
        while the output stage loses a quarter of its drive.
