@@ -41,3 +41,23 @@ equation (7 at tt where it gives 7.26, 6 at ff), so tt and ff fell into the same
 sweep takes the comparator trip 3.5 mV below VREF, as the whole circuit shows, and the fit gives
 counts 7 and 8 a higher code than the count below. The order bench then reads no violation. Run:
 order bench, schematic, five processes at 27 C.
+
+Startup bench with no operating point when slow and cold
+--------------------------------------------------------
+
+The first clean sign-off run voided the startup bench at ss (-40 C, VDD 1.08 V), so rows
+detector_startup and stack_headroom gave no value there. Cause: with both supplies at full value
+at time zero, ngspice found no operating point for the cross-coupled level shifter and the
+comparator latches, and gmin and source stepping both failed. Fix: the deck ramps VDDIO and then
+VDD over the first 100 ns and enables the stacks at 300 ns. All five corners then give a value.
+Run: signoff run and signoff sim, startup bench, schematic.
+
+Comparator output glitch at a strobe
+------------------------------------
+
+An intermediate comparator whose SR latch was set from inverters on both StrongARM outputs pulsed
+its output high for about 2 ns at some strobes near the threshold, which an offset ramp read as a
+decision of -7 mV. Cause: both outputs fall together before the latch regenerates, and with a
+small input both cross the inverters' threshold, so the latch sees set and reset at once. The
+committed comparator gives one clean rise on the same ramp (0.16 mV at tt). Run: offset bench,
+schematic, plain ngspice at tt.
