@@ -1,11 +1,14 @@
 SHELL := /bin/bash
 export TMPDIR ?= /tmp
+export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all typical test own-tests signoff sweep-detector sweep-driver clean
+.PHONY: all typical test own-tests signoff sweep-detector sweep-driver mismatch core-counts clean
 
 all: logic benches/prbs7.inc
 
 include mk/logic.mk
+include mk/layout.mk
+include mk/crossings.mk
 
 benches/prbs7.inc: scripts/prbs7.tcl
 	tclsh scripts/prbs7.tcl $@
@@ -28,3 +31,11 @@ sweep-driver:
 
 clean:
 	rm -rf build
+
+# outside CI: mismatch samples at the conditions of least edge margin, and the order bench's seeds
+mismatch: all
+	tclsh scripts/mismatch.tcl
+
+# outside CI: one wake-up of the core at every detector-sweep condition, for the encoder fit
+core-counts: all
+	tclsh scripts/core_counts.tcl $(if $(CORE_NETLIST),-netlist $(CORE_NETLIST))

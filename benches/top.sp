@@ -143,15 +143,16 @@ meas tran accp_max max v(xdut.xcore.accp) from=0.36u to=4.9u
 let acc_min_v = (accn_min lt accp_min) * accn_min + (accn_min ge accp_min) * accp_min
 let acc_max_v = (accn_max gt accp_max) * accn_max + (accn_max le accp_max) * accp_max
 
-* counts of the full wake-up: strobe k decides about 5 ns after step k begins
+* counts of the full wake-up in shares: the strobe after share j decides about 2 ns after
+* cnt rises plus (j + 1) half periods
 let t_cnt = -1
 let t_cmpn = -1
 let t_cmpp = -1
 meas tran t_cnt when v(xdut.cnt)=0.6 rise=1 td=1.2u
 meas tran t_cmpn when v(xdut.cmpn)=0.6 rise=1 td=$&t_cnt
 meas tran t_cmpp when v(xdut.cmpp)=0.6 rise=1 td=$&t_cnt
-let count_n = floor((t_cmpn - t_cnt) / 50n)
-let count_p = floor((t_cmpp - t_cnt) / 50n)
+let count_n = floor((t_cmpn - t_cnt) / 25n) - 1
+let count_p = floor((t_cmpp - t_cnt) / 25n) - 1
 
 let ncode = floor(code_ready2 / 8)
 let pcode = code_ready2 - 8 * ncode

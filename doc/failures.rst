@@ -61,3 +61,41 @@ decision of -7 mV. Cause: both outputs fall together before the latch regenerate
 small input both cross the inverters' threshold, so the latch sees set and reset at once. The
 committed comparator gives one clean rise on the same ramp (0.16 mV at tt). Run: offset bench,
 schematic, plain ngspice at tt.
+
+Process corners under one count apart
+-------------------------------------
+
+Attempt 1 of the detection resolution. With one share a clock period, the order bench counted 9,
+7 and 6 at ss, tt and ff (27 C, 3.3 V), but the fractional counts of the detector sweep lay only
+0.95 and 0.57 count apart, so tt and ff took different codes only where an integer happened to
+fall between them. Cause: the count spans 4 to 19 over the twenty edge-rate conditions, and VDDIO
+takes most of that span, so process moves it by about one count. Fix: two sampling capacitors of
+one unit each share with Ca in turn, one in each half of the clock period, and a strobe follows
+each share. Every count doubles in the same time (saturation at 48 shares, READY time unchanged),
+and the sweep gives gaps of 1.9 and 1.1 shares. Run: detector sweep, schematic, DC equation counts.
+
+First gated share taken from a stale capacitor
+----------------------------------------------
+
+In the first whole-circuit run with two shares a period, the first step of the accumulator was
+12.3 mV where the others were 10.6 mV. Cause: the count enable changes at the same clock edge at
+which the phase generator's enable latch closes, so under d_cosim the first gated phase was PH1G,
+whose capacitor had not sampled VS since the previous wake-up, while the transistor-level logic
+would have reached PH2G first. Fix: both sampling capacitors sample on every clock (PH1 and PH2
+run ungated) and only their shares are gated (PH1G, PH2G). A first latch, open while CLK is high,
+takes the enable and gates PH2G, and the second passes it on to PH1G, so the first share is always
+the PH2G one after the enabling edge. Run: top bench at tt, schematic, accumulator at each strobe.
+
+Edge margin under 5 percent with the process order kept
+-------------------------------------------------------
+
+Attempt 2 of the detection resolution. With two shares a period, the encoder fit (largest worst
+margin to 1.0 to 2.0 V/ns, monotone tables, ss above tt above ff at 27 C) gave a worst predicted
+margin of 3.8 percent (NMOS) and 4.0 percent (PMOS) against 17.6 and 11.6 percent without the order
+constraint. Cause: per unit of log edge rate the count weighs VDDIO about five times more than
+process, so the codes that separate ss, tt and ff at 3.3 V also move conditions at other supplies
+that land on the same counts. Fix: the comparator's threshold rises with VDDIO (0.06 VDDIO + 0.64
+VREF from an rppd network switched with the stack), which takes most of the VDDIO weight out of
+the count. The fit then predicts 19.5 and 15.6 percent, with gaps of 1.9 and 1.1 shares (NMOS) and
+1.8 and 1.2 shares (PMOS) at 27 C. Run: detector sweep, schematic, DC equation counts with the
+comparator trip 3.5 mV below the threshold.

@@ -17,20 +17,10 @@ module espel_ctrl (
   output logic [2:0] pcode
 );
 
-  // encoder tables, count 0 on the left to count 24 on the right, from scripts/encoder_fit.tcl
-  // Icarus takes no array parameters, so each table is one flat vector of 3-bit entries.
-  localparam logic [74:0] NCODE_TABLE = {
-    3'd1, 3'd1, 3'd1, 3'd1, 3'd1, 3'd1, 3'd1, 3'd2,  // 0 to 7
-    3'd3, 3'd3, 3'd3, 3'd3, 3'd4, 3'd4, 3'd4, 3'd5,  // 8 to 15
-    3'd5, 3'd5, 3'd5, 3'd6, 3'd6, 3'd6, 3'd6, 3'd6,  // 16 to 23
-    3'd6                                             // 24
-  };
-  localparam logic [74:0] PCODE_TABLE = {
-    3'd1, 3'd1, 3'd1, 3'd1, 3'd1, 3'd1, 3'd2, 3'd3,  // 0 to 7
-    3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd5,  // 8 to 15
-    3'd5, 3'd5, 3'd5, 3'd7, 3'd7, 3'd7, 3'd7, 3'd7,  // 16 to 23
-    3'd7                                             // 24
-  };
+  // encoder thresholds in shares, lowest first, from scripts/encoder_fit.tcl (generated, do not edit)
+  // The code is the number of thresholds at or below the count, so each table stays monotone.
+  localparam logic [41:0] NCODE_STEPS = {6'd10, 6'd13, 6'd14, 6'd18, 6'd26, 6'd27, 6'd63};
+  localparam logic [41:0] PCODE_STEPS = {6'd10, 6'd12, 6'd13, 6'd15, 6'd20, 6'd27, 6'd28};
 
   localparam logic [4:0] LAST_STEP  = 5'd24;
   localparam logic [2:0] SATURATED  = 3'd7;
@@ -52,14 +42,15 @@ module espel_ctrl (
   logic       ndone, pdone;
   logic       gate_latch;
   logic       active;
+  logic       nodd, podd;
+  logic [5:0] ncount, pcount;
   logic       sample, saturate, nhit, phit, finish;
 
-  // a compare per entry maps to far fewer cells than an indexed part-select
-  function automatic logic [2:0] encode(input logic [74:0] table_bits, input logic [4:0] count);
+  function automatic logic [2:0] encode(input logic [41:0] steps, input logic [5:0] count);
     encode = 3'd0;
-    for (int entry = 0; entry <= LAST_STEP; entry++)
-      if (count == entry)
-        encode = table_bits[3 * (LAST_STEP - entry) +: 3];
+    for (int index = 0; index < 7; index++)
+      if (count >= steps[6 * (6 - index) +: 6])
+        encode = encode + 3'd1;
   endfunction
 
   // clock gate
@@ -84,12 +75,25 @@ module espel_ctrl (
       sync <= {sync[0], 1'b1};
 
   // comparator sampling
-  // The strobe of step k is read at the edge after it, while the counter still holds k.
-  // Step 0 carries no strobe of this wake-up, so its comparator level is ignored.
+  // Each step holds two shares. The strobe after the first share is read at the falling edge
+  // inside the step and kept in nodd and podd, the strobe after the second at the rising edge
+  // that ends it, so step k counts 2k - 1 or 2k shares. Step 0 carries no strobe of this wake-up,
+  // so its comparator levels are ignored.
+  always_ff @(negedge gclk or negedge active)
+    if (!active) begin
+      nodd <= 1'b0;
+      podd <= 1'b0;
+    end else begin
+      nodd <= cmpn;
+      podd <= cmpp;
+    end
+
+  assign ncount   = {step, 1'b0} - {5'd0, nodd};
+  assign pcount   = {step, 1'b0} - {5'd0, podd};
   assign sample   = (state == COUNT) && (step != 5'd0);
   assign saturate = (step == LAST_STEP);
-  assign nhit     = sample && !ndone && (cmpn || saturate);
-  assign phit     = sample && !pdone && (cmpp || saturate);
+  assign nhit     = sample && !ndone && (nodd || cmpn || saturate);
+  assign phit     = sample && !pdone && (podd || cmpp || saturate);
   assign finish   = (ndone || nhit) && (pdone || phit);
 
   // sequence
@@ -121,13 +125,13 @@ module espel_ctrl (
     if (!resetb)
       ncode <= RESET_CODE;
     else if (nhit)
-      ncode <= cmpn ? encode(NCODE_TABLE, step) : SATURATED;
+      ncode <= (nodd || cmpn) ? encode(NCODE_STEPS, ncount) : SATURATED;
 
   always_ff @(posedge gclk or negedge resetb)
     if (!resetb)
       pcode <= RESET_CODE;
     else if (phit)
-      pcode <= cmpp ? encode(PCODE_TABLE, step) : SATURATED;
+      pcode <= (podd || cmpp) ? encode(PCODE_STEPS, pcount) : SATURATED;
 
   // detector controls
   assign det_en = (state == SETTLE1) || (state == SETTLE2) || (state == START) || (state == COUNT);

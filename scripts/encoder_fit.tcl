@@ -1,14 +1,20 @@
 #!/usr/bin/env tclsh
-# fits the two encoder tables from the detector sweep and the driver sweep
-# usage: tclsh scripts/encoder_fit.tcl ?detector.csv? ?driver.csv?
+# usage: tclsh scripts/encoder_fit.tcl ?-counts FILE? ?-rates FILE? ?-order FILE? ?-write 0|1?
+# Fits the two encoder tables for the largest worst-case margin to 1.0 to 2.0 V/ns and, with
+# -write 1, writes their thresholds into rtl/espel_ctrl.sv.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set detector_csv [expr {[llength $argv] > 0 ? [lindex $argv 0] : "$root/doc/det_sweep.csv"}]
-set driver_csv [expr {[llength $argv] > 1 ? [lindex $argv 1] : "$root/doc/driver_sweep.csv"}]
+array set opt [list -counts $root/doc/core_counts.csv -rates $root/doc/driver_sweep.csv \
+    -order "" -write 0]
+array set opt $argv
 
-# the rate each code aims at: the geometric centre of 1.2 to 1.8 V/ns
-set target [expr {sqrt(1.2 * 1.8)}]
-set last_count 24
+set low_rate 1.0
+set high_rate 2.0
+set last_count 48
+set codes {0 1 2 3 4 5 6 7}
+
+# pairs that must take distinct codes: {side weaker stronger}, at 27 C and 3.3 V
+set orders {{n ss tt} {n tt ff} {p ss tt} {p tt ff} {n sf fs} {p fs sf}}
 
 proc read_csv {path} {
     set channel [open $path]
@@ -17,12 +23,19 @@ proc read_csv {path} {
     while {[gets $channel line] >= 0} {
         if {$line eq "" || [string index $line 0] eq "#"} continue
         set fields [split $line ,]
-        if {$header eq ""} { set header $fields; continue }
+        if {$header eq ""} {
+            set header $fields
+            continue
+        }
+        if {[llength $fields] != [llength $header]} {
+            error "$path: $line has [llength $fields] fields, the header [llength $header]"
+        }
         set row [dict create]
         foreach name $header value $fields { dict set row $name $value }
         lappend rows $row
     }
     close $channel
+    if {$rows eq ""} { error "$path holds no rows" }
     return $rows
 }
 
@@ -30,112 +43,189 @@ proc key {row} {
     return [format "%s/%g/%g" [dict get $row process] [dict get $row temp] [dict get $row vddio]]
 }
 
-# rate(condition, side, code)
-array set rate {}
-foreach row [read_csv $driver_csv] {
+# a count above saturation, or one that never crossed, is saturation
+proc whole_count {value} {
+    global last_count
+    if {$value eq "inf"} { return $last_count }
+    if {![string is double -strict $value]} { error "count is not a number: $value" }
+    return [expr {min($last_count, max(1, int(ceil($value - 1e-9))))}]
+}
+
+# margin in log edge rate to the nearer end of the window; negative outside it
+proc margin {rate} {
+    global low_rate high_rate
+    return [expr {min(log($rate / $low_rate), log($high_rate / $rate))}]
+}
+
+# distance from the window's centre in log edge rate, which breaks ties between equal margins
+proc offset {rate} {
+    global low_rate high_rate
+    set error [expr {log($rate / sqrt($low_rate * $high_rate))}]
+    return [expr {$error * $error}]
+}
+
+# {worst margin, sum of squared offsets}: the larger margin wins, then the smaller sum
+proc better {a b} {
+    if {abs([lindex $a 0] - [lindex $b 0]) > 1e-9} { return [expr {[lindex $a 0] > [lindex $b 0]}] }
+    return [expr {[lindex $a 1] < [lindex $b 1]}]
+}
+
+# rate(condition,side,code)
+foreach row [read_csv $opt(-rates)] {
     set rate([key $row],p,[dict get $row code]) [dict get $row rise_vns]
     set rate([key $row],n,[dict get $row code]) [dict get $row fall_vns]
 }
 
-# conditions that land on each count, per side
-array set members {}
-foreach row [read_csv $detector_csv] {
+# conditions that land on each count
+foreach row [read_csv $opt(-counts)] {
     foreach side {n p} {
-        set count [dict get $row count_$side]
-        set step [expr {$count eq "inf" ? $last_count : min($last_count, int(ceil($count)))}]
-        lappend members($side,$step) [key $row]
+        set count [whole_count [dict get $row count_$side]]
+        lappend members($side,$count) [key $row]
+        set at([key $row],$side) $count
     }
 }
 
-# cost of a code for a set of conditions: {worst log error, sum of squared log errors}
-proc cost {side code conditions} {
-    global rate target
-    set worst 0.0
-    set squares 0.0
-    foreach condition $conditions {
-        set error [expr {abs(log($rate($condition,$side,$code) / $target))}]
-        set worst [expr {max($worst, $error)}]
-        set squares [expr {$squares + $error * $error}]
+# counts of the order pairs: from -order if given, else from the 27 C and 3.3 V rows
+foreach order $orders {
+    lassign $order side weaker stronger
+    foreach process [list $weaker $stronger] {
+        if {[info exists at($process/27/3.3,$side)]} {
+            set order_count($process,$side) $at($process/27/3.3,$side)
+        }
     }
-    return [list $worst $squares]
 }
-
-proc combine {a b} {
-    return [list [expr {max([lindex $a 0], [lindex $b 0])}] [expr {[lindex $a 1] + [lindex $b 1]}]]
-}
-
-# the worst error decides, and the sum of squares breaks ties
-proc better {a b} {
-    if {[lindex $a 0] eq "inf" || [lindex $a 0] == Inf} { return 0 }
-    if {[lindex $b 0] eq "inf" || [lindex $b 0] == Inf} { return 1 }
-    if {abs([lindex $a 0] - [lindex $b 0]) > 1e-9} { return [expr {[lindex $a 0] < [lindex $b 0]}] }
-    return [expr {[lindex $a 1] < [lindex $b 1]}]
-}
-
-# Minimax over monotone tables: best(step, code) is the least cost of the counts up to step with
-# code at step. Counts in strict_steps must each take a higher code than the count below,
-# so that neighbouring process corners at 27 C keep distinct codes.
-set strict_steps {7 8}
-
-foreach side {n p} {
-    set steps {}
-    for {set step 0} {$step <= $last_count} {incr step} {
-        if {[info exists members($side,$step)]} { lappend steps $step }
+if {$opt(-order) ne ""} {
+    foreach row [read_csv $opt(-order)] {
+        foreach side {n p} {
+            set order_count([dict get $row process],$side) [whole_count [dict get $row count_$side]]
+        }
     }
-    set previous_step ""
-    foreach step $steps {
-        for {set code 0} {$code <= 7} {incr code} {
-            set own [cost $side $code $members($side,$step)]
-            if {$previous_step eq ""} {
-                set best($step,$code) $own
-                set from($step,$code) -1
-                continue
+}
+
+# For each side: best(count, code, pending) is the largest worst margin over the conditions up
+# to count, with code at count. pending lists the order pairs opened below count whose code has
+# not stepped yet; a pair closes at the weaker corner's count and must have stepped by then.
+proc fit_side {side} {
+    global members rate codes last_count orders order_count
+    set opens {}
+    set closes {}
+    foreach order $orders {
+        lassign $order order_side weaker stronger
+        if {$order_side ne $side} continue
+        foreach process [list $weaker $stronger] {
+            if {![info exists order_count($process,$side)]} {
+                error "no count for $process on side $side"
             }
-            set strict [expr {[lsearch $strict_steps $step] >= 0 && $previous_step == $step - 1}]
-            set best($step,$code) {inf inf}
-            set from($step,$code) -1
-            for {set before 0} {$before <= ($strict ? $code - 1 : $code)} {incr before} {
-                set total [combine $own $best($previous_step,$before)]
-                if {[better $total $best($step,$code)]} {
-                    set best($step,$code) $total
-                    set from($step,$code) $before
+        }
+        set from $order_count($stronger,$side)
+        set to $order_count($weaker,$side)
+        if {$to <= $from} {
+            error "side $side: $weaker counts $to, $stronger $from, so no table orders them"
+        }
+        lappend opens $from [list $from $to]
+    }
+
+    # states: code and pending pairs -> {worst margin, sum of squared offsets, path of codes}
+    set states [dict create [list -1 {}] [list 1e9 0.0 {}]]
+    for {set count 1} {$count <= $last_count} {incr count} {
+        set next [dict create]
+        dict for {state value} $states {
+            lassign $state previous pending
+            lassign $value worst squares path
+            foreach code $codes {
+                if {$code < $previous} continue
+                set stepped [expr {$previous >= 0 && $code > $previous}]
+                set still {}
+                set broken 0
+                foreach pair $pending {
+                    lassign $pair from to
+                    if {$stepped} continue
+                    if {$count == $to} { set broken 1; break }
+                    lappend still $pair
+                }
+                if {$broken} continue
+                set score $worst
+                set sum $squares
+                if {[info exists members($side,$count)]} {
+                    foreach condition $members($side,$count) {
+                        set score [expr {min($score, [margin $rate($condition,$side,$code)])}]
+                        set sum [expr {$sum + [offset $rate($condition,$side,$code)]}]
+                    }
+                }
+                foreach {from pair} $opens {
+                    if {$from == $count} { lappend still $pair }
+                }
+                set new_state [list $code [lsort $still]]
+                if {![dict exists $next $new_state] || [better [list $score $sum] [dict get $next $new_state]]} {
+                    dict set next $new_state [list $score $sum [concat $path $code]]
                 }
             }
         }
-        set previous_step $step
-    }
-    if {$previous_step eq ""} {
-        error "no detector conditions for side $side"
+        set states $next
     }
 
-    # trace back from the last count reached
-    set code 0
-    for {set candidate 1} {$candidate <= 7} {incr candidate} {
-        if {[better $best($previous_step,$candidate) $best($previous_step,$code)]} { set code $candidate }
+    # no pair may stay open at the end
+    set best ""
+    dict for {state value} $states {
+        if {[lindex $state 1] ne ""} continue
+        if {$best eq "" || [better $value $best]} { set best $value }
     }
-    array unset chosen
-    foreach step [lreverse $steps] {
-        set chosen($step) $code
-        set code $from($step,$code)
-    }
+    if {$best eq ""} { error "side $side: no monotone table keeps the order pairs apart" }
+    return [list [lindex $best 0] [lindex $best 2]]
+}
 
-    foreach step $steps {
-        set lowest 1e9
-        set highest 0
-        foreach condition $members($side,$step) {
-            set value $rate($condition,$side,$chosen($step))
-            set lowest [expr {min($lowest, $value)}]
-            set highest [expr {max($highest, $value)}]
+# thresholds: the lowest count that takes each code from 1 to 7, or 63 for a code never used
+proc thresholds {path} {
+    set steps {}
+    foreach code {1 2 3 4 5 6 7} {
+        set first 63
+        set count 1
+        foreach value $path {
+            if {$value >= $code} { set first $count; break }
+            incr count
         }
-        puts [format "%s count %2d code %d  %2d conditions  %.2f to %.2f V/ns" $side $step $chosen($step) [llength $members($side,$step)] $lowest $highest]
+        if {$code <= [lindex $path 0]} { set first 0 }
+        lappend steps $first
     }
+    return $steps
+}
 
-    # counts that no condition reached take the code of the count below, or of the first one
-    set table {}
-    set carry $chosen([lindex $steps 0])
-    for {set step 0} {$step <= $last_count} {incr step} {
-        if {[info exists chosen($step)]} { set carry $chosen($step) }
-        lappend table $carry
+foreach side {n p} {
+    set counts {}
+    foreach process {ss tt ff sf fs} {
+        if {[info exists order_count($process,$side)]} { lappend counts "$process $order_count($process,$side)" }
     }
-    puts "$side table [join $table { }]"
+    puts "$side counts at 27 C: [join $counts {, }]"
+    lassign [fit_side $side] worst path
+    set steps($side) [thresholds $path]
+    puts [format "%s worst margin %.1f %%, thresholds %s" $side [expr {(exp($worst) - 1) * 100}] $steps($side)]
+    set count 1
+    foreach code $path {
+        if {[info exists members($side,$count)]} {
+            set rates {}
+            foreach condition $members($side,$count) { lappend rates $rate($condition,$side,$code) }
+            puts [format "  count %2d code %d  %2d conditions  %.2f to %.2f V/ns" $count $code \
+                [llength $rates] [tcl::mathfunc::min {*}$rates] [tcl::mathfunc::max {*}$rates]]
+        }
+        incr count
+    }
+}
+
+if {$opt(-write)} {
+    set path $root/rtl/espel_ctrl.sv
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    foreach {side name} {n NCODE_STEPS p PCODE_STEPS} {
+        set values {}
+        foreach value $steps($side) { lappend values "6'd$value" }
+        set line "  localparam logic \[41:0\] $name = {[join $values {, }]};"
+        if {![regsub -line "^  localparam logic \\\[41:0\\\] $name = .*;\$" $text $line text]} {
+            error "no $name line in $path"
+        }
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    puts "thresholds written to $path"
 }

@@ -2,7 +2,11 @@
 # one wake-up of espel_core with the logic at each process corner; prints the order violations
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts share_count.tcl]
 set processes {tt ss ff sf fs}
+
+# neighbouring process corners whose fractional counts must lie a share apart: {side weaker stronger}
+set gap_pairs {{n ss tt} {n tt ff} {p ss tt} {p tt ff}}
 
 # pairs that must be strictly ordered: {side higher lower}
 set orders {
@@ -34,7 +38,7 @@ proc header_for {text process} {
     set lines {}
     foreach line [split $text \n] {
         if {[regexp {cornerMOS(lv|hv)\.lib} $line]} {
-            if {![regsub {mos_[a-z]+\s*$} [string trimright $line] "mos_$process" line]} {
+            if {![regsub {mos_[a-z]+(_mismatch)?\s*$} [string trimright $line] "mos_$process\\1" line]} {
                 error "cannot set the process in: $line"
             }
         }
@@ -83,7 +87,9 @@ xcore enb hold clr share gclk cnt vrefn vrefp cmpn cmpp vdd vddio 0 espel_core
 .control
 set num_threads=1
 save v(ready) v(n2) v(n1) v(n0) v(p2) v(p1) v(p0) v(cnt) v(cmpn) v(cmpp)
++ v(xcore.stb) v(xcore.accn) v(xcore.accp) v(xcore.vthn) v(xcore.vthp)
 tran 0.2n 2.4u
+wrdata accumulator.txt v(cnt) v(xcore.stb) v(xcore.accn) v(xcore.accp) v(xcore.vthn) v(xcore.vthp)
 meas tran t_ready when v(ready)=0.6 rise=1
 let t_cnt = -1
 let t_cmpn = -1
@@ -91,8 +97,8 @@ let t_cmpp = -1
 meas tran t_cnt when v(cnt)=0.6 rise=1
 meas tran t_cmpn when v(cmpn)=0.6 rise=1 td=$&t_cnt
 meas tran t_cmpp when v(cmpp)=0.6 rise=1 td=$&t_cnt
-let count_n = floor((t_cmpn - t_cnt) / 50n)
-let count_p = floor((t_cmpp - t_cnt) / 50n)
+let count_n = floor((t_cmpn - t_cnt) / 25n) - 1
+let count_p = floor((t_cmpp - t_cnt) / 25n) - 1
 echo "counts $&count_n $&count_p"
 let ncode = 4 * (v(n2)[length(v(n2)) - 1] gt 0.6) + 2 * (v(n1)[length(v(n1)) - 1] gt 0.6) + (v(n0)[length(v(n0)) - 1] gt 0.6)
 let pcode = 4 * (v(p2)[length(v(p2)) - 1] gt 0.6) + 2 * (v(p1)[length(v(p1)) - 1] gt 0.6) + (v(p0)[length(v(p0)) - 1] gt 0.6)
@@ -140,12 +146,28 @@ proc run_all {} {
             puts "count_n_$process = [expr {int($count_n)}]"
             puts "count_p_$process = [expr {int($count_p)}]"
         }
+        set data [share_count::read_wrdata $dir/$process/accumulator.txt {cnt stb accn accp vthn vthp}]
+        foreach side {n p} {
+            lassign [share_count::samples $data acc$side] start levels strobes
+            set trip [share_count::value_at [dict get $data time] [dict get $data vth$side] [lindex $strobes 0]]
+            set share($side,$process) [share_count::crossing $start $levels $trip]
+            puts [format "shares_%s_%s = %.3f" $side $process $share($side,$process)]
+        }
         dict set codes n,$process [expr {int($ncode)}]
         dict set codes p,$process [expr {int($pcode)}]
         puts "ncode_$process = [expr {int($ncode)}]"
         puts "pcode_$process = [expr {int($pcode)}]"
     }
     puts "violations = [violations $codes]"
+    global gap_pairs
+    set gaps {}
+    foreach pair $gap_pairs {
+        lassign $pair side weaker stronger
+        set gap [expr {$share($side,$weaker) - $share($side,$stronger)}]
+        puts [format "gap_%s_%s_%s = %.3f" $side $weaker $stronger $gap]
+        lappend gaps $side,$weaker,$stronger $gap
+    }
+    puts [format "gap_counts = %.3f" [lindex [share_count::smallest $gaps] 1]]
 }
 
 if {[info script] eq $argv0} {

@@ -99,6 +99,51 @@ check "order: garbled code fails" {[catch {violations [dict replace $good n,tt x
 set header ".lib /m/cornerMOSlv.lib mos_tt\n.lib /m/cornerMOShv.lib mos_tt\n.lib /m/cornerRES.lib res_wcs"
 set rewritten [header_for $header sf]
 check "order: header names the process" {[regexp -all {mos_sf} $rewritten] == 2 && [string match *res_wcs* $rewritten]}
+set rewritten [header_for [string map {mos_tt mos_tt_mismatch} $header] ff]
+check "order: mismatch header keeps its section" {[regexp -all {mos_ff_mismatch} $rewritten] == 2}
+
+# accumulator samples at the strobes, on a recursion with a known crossing
+source $root/scripts/share_count.tcl
+proc write_accumulator_case {path start target ratio shares} {
+    set channel [open $path w]
+    for {set index 0} {$index <= 12000} {incr index} {
+        set time [expr {$index * 0.1}]
+        set count_enable [expr {$time >= 100.0 ? 1.2 : 0.0}]
+        # share k moves the level 2 ns into its half period, which starts at 75 + 25 k ns, and its
+        # strobe is high for 4 ns from 100 + 25 k ns
+        set applied [expr {min($shares, max(0, int(floor(($time - 77.0) / 25.0))))}]
+        set level $start
+        for {set k 0} {$k < $applied} {incr k} {
+            set level [expr {$target - ($target - $level) * $ratio}]
+        }
+        set phase [expr {fmod($time - 100.0, 25.0)}]
+        set strobe [expr {$time >= 125.0 && $time < 100.0 + 25.0 * ($shares + 1) && $phase >= 0 && $phase < 4.0 ? 1.2 : 0.0}]
+        puts $channel [format "%.6e %.6e %.6e %.6e %.6e %.6e" [expr {$time * 1e-9}] $count_enable [expr {$time * 1e-9}] $strobe [expr {$time * 1e-9}] $level]
+    }
+    close $channel
+}
+set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] espel_shares_[pid]]
+file mkdir $work
+foreach {label ratio} {one_unit 0.969697 two_units 0.941176} {
+    write_accumulator_case $work/$label.txt 0.43 0.77 $ratio 40
+    set data [share_count::read_wrdata $work/$label.txt {cnt stb acc}]
+    lassign [share_count::samples $data acc] start levels strobes
+    set expected [expr {log((0.77 - 0.43) / (0.77 - 0.5465)) / log(1.0 / $ratio)}]
+    set measured [share_count::crossing $start $levels 0.5465]
+    check "share_count crossing $label" {abs($measured - $expected) < 0.05}
+    check "share_count ratio $label" {abs([share_count::ratio $levels] - $ratio) < 1e-4}
+    check "share_count start level $label" {abs($start - 0.43) < 1e-6}
+}
+check "share_count: never crossing fails" {[catch {share_count::crossing $start $levels 0.9}]}
+set channel [open $work/garbled.txt w]; puts $channel "0 0 0 0 0 x\n1 1 1 1 1 1"; close $channel
+check "share_count: garbled file fails" {[catch {share_count::read_wrdata $work/garbled.txt {cnt stb acc}}]}
+set channel [open $work/short.txt w]; puts $channel "0 0 0 0"; close $channel
+check "share_count: missing column fails" {[catch {share_count::read_wrdata $work/short.txt {cnt stb acc}}]}
+check "share_count: missing file fails" {[catch {share_count::read_wrdata $work/none.txt {cnt stb acc}}]}
+check "share_count: smallest gap, low first" {[share_count::smallest {a 0.8 b 1.9}] eq {a 0.8}}
+check "share_count: smallest gap, low last" {[share_count::smallest {a 1.9 b 0.8}] eq {b 0.8}}
+check "share_count: garbled gap fails" {[catch {share_count::smallest {a 1.9 b x}}]}
+file delete -force $work
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

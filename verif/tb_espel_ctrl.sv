@@ -3,13 +3,14 @@
 module tb_espel_ctrl;
 
   localparam real PERIOD     = 50.0;
-  localparam real CA         = 24.0;
-  localparam real CS         = 2.0;
+  localparam real CA         = 32.0;
+  localparam real CS         = 1.0;
   localparam real VS         = 1.0;
   localparam real V0         = 0.45;
   localparam real STROBE_AT  = 10.0;
   localparam int  MAX_CYCLES = 33;
   localparam int  LAST_STEP  = 24;
+  localparam int  LAST_COUNT = 2 * LAST_STEP;
 
   logic       clk, pd, resetb, cmpn, cmpp;
   logic       gclk, det_en, hold, clr, share, cnt_en, ready;
@@ -36,13 +37,25 @@ module tb_espel_ctrl;
   end
 
   // detector and comparator stand-in
-  // Shares happen in the low half of gclk while the latched cnt_en is high, and each strobe
-  // in the following high half compares the accumulator and holds the result until the next.
+  // While the latched cnt_en is high, one sampling capacitor shares in the low half of gclk and
+  // the other in the high half. A strobe follows each share, compares the accumulator as the
+  // share left it and holds the result until the next strobe.
   real  ratio = CA / (CA + CS);
   real  vref_n, vref_p, acc_n, acc_p;
   logic share_enable = 1'b0;
+  logic high_share = 1'b0;
+
+  task automatic strobe;
+    logic above_n, above_p;
+    above_n = (acc_n > vref_n);
+    above_p = (acc_p > vref_p);
+    cmpn <= #(STROBE_AT) above_n;
+    cmpp <= #(STROBE_AT) above_p;
+  endtask
 
   always @(negedge gclk) begin
+    if (high_share)
+      strobe();
     share_enable = cnt_en;
     if (hold) begin
       acc_n = vref_n;
@@ -56,12 +69,14 @@ module tb_espel_ctrl;
     end
   end
 
-  always @(posedge gclk)
-    if (share_enable) begin
-      #(STROBE_AT);
-      cmpn = (acc_n > vref_n);
-      cmpp = (acc_p > vref_p);
+  always @(posedge gclk) begin
+    high_share = share_enable;
+    if (high_share) begin
+      strobe();
+      acc_n = VS - (VS - acc_n) * ratio;
+      acc_p = VS - (VS - acc_p) * ratio;
     end
+  end
 
   // case set-up
   real        nstar_n, nstar_p;
@@ -78,8 +93,14 @@ module tb_espel_ctrl;
     return (count < 1) ? 1 : count;
   endfunction
 
-  function automatic logic [2:0] expected_code(input logic [74:0] table_bits, input int count);
-    return (count > LAST_STEP) ? 3'd7 : table_bits[3 * (LAST_STEP - count) +: 3];
+  function automatic logic [2:0] expected_code(input logic [41:0] steps, input int count);
+    int code = 0;
+    if (count > LAST_COUNT)
+      return 3'd7;
+    for (int index = 0; index < 7; index++)
+      if (count >= steps[6 * index +: 6])
+        code++;
+    return code[2:0];
   endfunction
 
   task automatic set_case(input real new_n, input real new_p);
@@ -89,9 +110,9 @@ module tb_espel_ctrl;
     vref_p         = threshold(new_p);
     count_n        = first_count(new_n);
     count_p        = first_count(new_p);
-    ncode_expected = expected_code(dut.NCODE_TABLE, count_n);
-    pcode_expected = expected_code(dut.PCODE_TABLE, count_p);
-    last_step      = (count_n > count_p) ? count_n : count_p;
+    ncode_expected = expected_code(dut.NCODE_STEPS, count_n);
+    pcode_expected = expected_code(dut.PCODE_STEPS, count_p);
+    last_step      = ((count_n > count_p ? count_n : count_p) + 1) / 2;
     if (last_step > LAST_STEP)
       last_step = LAST_STEP;
   endtask
@@ -270,25 +291,25 @@ module tb_espel_ctrl;
     if (ncode !== 3'b100 || pcode !== 3'b100)
       fail("codes not 100 after reset release with pd high");
 
-    // count 1, 12, 24 and saturation, both orders
-    wake_up(0.5, 11.6, 3.0);
-    wake_up(11.6, 0.5, 31.0);
-    wake_up(23.5, 30.0, 12.0);
-    wake_up(30.0, 23.5, 44.0);
-    wake_up(30.0, 30.0, 20.0);
-    wake_up(7.3, 16.2, 27.0);
-    wake_up(18.7, 13.2, 8.0);
+    // counts 1 and 2, 23 and 24, 47 and 48, and saturation, both orders
+    wake_up(0.5, 1.6, 3.0);
+    wake_up(22.6, 0.5, 31.0);
+    wake_up(46.5, 23.4, 12.0);
+    wake_up(60.0, 47.5, 44.0);
+    wake_up(60.0, 60.0, 20.0);
+    wake_up(14.6, 32.4, 27.0);
+    wake_up(37.4, 26.4, 8.0);
     wake_up(0.5, 0.5, 38.0);
 
     // pd during the count, then a fresh measurement
-    interrupted(3.5, 20.5, 10);
-    wake_up(15.5, 20.5, 16.0);
-    interrupted(22.4, 2.6, 5);
-    wake_up(9.2, 9.8, 41.0);
+    interrupted(7.0, 41.0, 10);
+    wake_up(31.0, 41.0, 16.0);
+    interrupted(44.8, 5.2, 5);
+    wake_up(18.4, 19.6, 41.0);
 
     // reset while ready, then a wake-up from resetb with pd low
     #11.0 pd = 1'b0;
-    set_case(12.3, 5.5);
+    set_case(24.6, 10.6);
     begin_wake_up();
     wait_ready();
     repeat (2) @(posedge clk);
@@ -296,7 +317,7 @@ module tb_espel_ctrl;
     #0.001 check_reset_codes("while ready");
     repeat (3) @(posedge clk);
     check_reset_codes("three cycles later");
-    set_case(21.2, 2.2);
+    set_case(42.4, 4.4);
     #9.0 resetb = 1'b1;
     begin_wake_up();
     wait_ready();
@@ -305,7 +326,7 @@ module tb_espel_ctrl;
     repeat (2) @(posedge clk);
     pd = 1'b1;
     repeat (2) @(posedge clk);
-    set_case(14.4, 19.9);
+    set_case(28.8, 39.8);
     #3.0 pd = 1'b0;
     begin_wake_up();
     for (int cycle = 0; cycle < 2 * MAX_CYCLES && cnt_en !== 1'b1; cycle++)
@@ -315,7 +336,7 @@ module tb_espel_ctrl;
     measuring = 1'b0;
     #0.001 check_reset_codes("during the count");
     repeat (2) @(posedge clk);
-    set_case(4.1, 6.7);
+    set_case(8.2, 13.4);
     #30.0 resetb = 1'b1;
     begin_wake_up();
     wait_ready();
