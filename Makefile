@@ -4,7 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all typical test own-tests signoff sweep-detector sweep-driver mismatch core-counts clean
 
-all: logic benches/prbs7.inc
+all: logic layout benches/prbs7.inc
 
 include mk/logic.mk
 include mk/layout.mk

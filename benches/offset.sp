@@ -1,6 +1,5 @@
 espel comparator: input-referred offset from a slow ramp
 * The ramp rises 0.1 mV per 50 ns strobe, so offset_mv resolves 0.1 mV over +-12 mV.
-.include $ROOT/spice/espel_comp.spice
 .param vref=0.55
 .param span=12m
 .param tramp=12u

@@ -1,4 +1,5 @@
 espel detectors: stack settling after enable, and the stack outputs
+.include $ROOT/spice/espel_ls.spice
 .param vref=0.55
 
 * supplies ramp up first, since a cold latch at ss finds no operating point with both at full value

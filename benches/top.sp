@@ -50,7 +50,7 @@ cready ready 0 5f
 set num_threads=1
 save v(load) v(ready) v(vddio) i(vpadm) v(nc2) v(nc1) v(nc0) v(pc2) v(pc1) v(pc0)
 + v(xdut.xcore.stb) v(xdut.xcore.accn) v(xdut.xcore.accp) v(xdut.dout_h)
-+ v(xdut.xcore.xndet.vs) v(xdut.xcore.xpdet.vs) v(xdut.pgb) v(xdut.pg0) v(xdut.pg1) v(xdut.pg2)
++ v(xdut.xcore.xndet_vs) v(xdut.xcore.xpdet_vs) v(xdut.pgb) v(xdut.pg0) v(xdut.pg1) v(xdut.pg2)
 + v(xdut.ngb) v(xdut.ng0) v(xdut.ng1) v(xdut.ng2) v(xdut.cnt) v(xdut.cmpn) v(xdut.cmpp)
 tran 0.5n 4.9u
 
@@ -86,11 +86,12 @@ meas tran drive_b max drive from=3.12u to=$&t3
 let faults = faults + (drive_a gt 0) + (drive_b gt 0)
 
 * strobes and stack bias while pd is high
+* the core is simulated from its extraction, whose inner nets are flat (xndet_vs for xndet.vs)
 meas tran stb_a max v(xdut.xcore.stb) from=0.36u to=0.6u
 meas tran stb_b max v(xdut.xcore.stb) from=1.08u to=1.2u
 meas tran stb_c max v(xdut.xcore.stb) from=3.13u to=3.2u
 let faults = faults + (stb_a gt 0.3) + (stb_b gt 0.3) + (stb_c gt 0.3)
-let vsum = v(xdut.xcore.xndet.vs) + v(xdut.xcore.xpdet.vs)
+let vsum = v(xdut.xcore.xndet_vs) + v(xdut.xcore.xpdet_vs)
 meas tran vs_a max vsum from=0.36u to=0.6u
 meas tran vs_b max vsum from=1.15u to=1.2u
 meas tran vs_c max vsum from=3.15u to=3.2u
@@ -98,8 +99,8 @@ let faults = faults + (vs_a gt 0.02) + (vs_b gt 0.02) + (vs_c gt 0.02)
 
 * the last wake-up measures again
 let t3 = t_ready3 - 10n
-meas tran vsn_d max v(xdut.xcore.xndet.vs) from=3.25u to=$&t3
-meas tran vsp_d max v(xdut.xcore.xpdet.vs) from=3.25u to=$&t3
+meas tran vsn_d max v(xdut.xcore.xndet_vs) from=3.25u to=$&t3
+meas tran vsp_d max v(xdut.xcore.xpdet_vs) from=3.25u to=$&t3
 let faults = faults + (vsn_d lt 0.3) + (vsp_d lt 0.3)
 
 * codes held through pd high and settled before ready

@@ -4,7 +4,8 @@ Design review
 The plan was read by reviewers who had no part in it, each working concrete cases through it
 (headroom, range, start-up, sequences, budgets and CPU time). Each finding below was shown with a
 failing case, and the plan was changed before design work began. A second reading of the plan added
-the cases S1 to S4. The last column names the test or run that covers the case in this release.
+the cases S1 to S4, and a reading of the built circuit and of the plan for the drawn core added R10
+to R14. The last column names the test or run that covers the case in this release.
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +100,44 @@ the cases S1 to S4. The last column names the test or run that covers the case i
      - degrading
      - The tables must be refitted to the extracted core's counts, and the edge-rate conditions
        rerun with the extracted core's codes.
-     - Not built yet: the drawn core is pending, and so is this case.
+     - ``make core-counts`` on the extracted core (doc/core_counts.csv), the tables fitted to
+       it, and the edge-rate rows on the extracted core.
+   * - R10
+     - Per unit of log edge rate the count weighs VDDIO three to six times more than process, so
+       the encoder plateaus and the worst edge margin was 2 percent (1.024 V/ns at ss, 105 C,
+       3.6 V).
+     - degrading
+     - Two shares a clock period, a comparator threshold that rises with VDDIO (0.06 VDDIO +
+       0.64 VREF), and encoder tables fitted for the largest worst-case margin to 1.0 to 2.0 V/ns.
+     - Edge-rate rows at every condition; ``make mismatch`` (top bench, 6 seeds at the three
+       conditions of least margin), recorded in doc/mismatch.rst.
+   * - R11
+     - CLK loads the clock-gate latch and its AND gate, so the stock clock-tree step buffers the
+       free-running clock, which toggles through power-down.
+     - blocking
+     - The clock gate is one instantiated cell and the tree is built on the gated net.
+     - Not built yet: the OpenROAD flow is pending, and so is this case.
+   * - R12
+     - ss, tt and ff at 27 C lay 0.9 and 0.6 count apart, so their order rested on where an
+       integer fell.
+     - blocking
+     - Two shares a clock period, which doubles every count in the same time.
+     - The project's own row process_gap (order bench, smallest fractional gap, at least one
+       share) and row codes_ordered.
+   * - R13
+     - The plain equation's counts miss the transistors' by one count, so a refit on them moves
+       edges by up to 12 percent.
+     - degrading
+     - The tables are fitted to counts from a transient of the core that reads the accumulator
+       at each strobe (scripts/core_counts.tcl), which also gives the step ratio, V0 and VTH.
+     - doc/core_counts.csv and the edge-rate rows; the model's use of these figures is not built
+       yet.
+   * - R14
+     - The benches did not fit 30 minutes of CI on 8 cores once the core is extracted.
+     - degrading
+     - One extracted top run at tt is timed first, idle stretches of the decks are cut and no
+       row is dropped.
+     - doc/cpu_time.rst; CI prints its wall time.
 
 The rhigh leg of the divider
 ----------------------------

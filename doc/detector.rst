@@ -17,114 +17,108 @@ Accumulator
 
 While PD is high, Ca is held at VREF through a transmission gate and Cd is grounded. At wake-up the
 stack is enabled for two cycles, then Ca shares its charge with Cd, which sets the start level
-V0 = VREF Ca/(Ca + Cd). On every clock Cs samples VS during PH1 and shares with Ca during PH2, and the
-comparator reads Ca against VREF during PH1. After n shares
+V0 = VREF Ca/(Ca + Cd). Two sampling capacitors of one unit each work in turn. Csa samples VS on
+PH1 (CLK high) and shares with Ca on PH2G (CLK low), and Csb samples on PH2 and shares on PH1G, so
+Ca takes two shares in every clock period. The sampling phases run on every clock and only the
+shares are gated by the count enable, so each capacitor holds a fresh sample of VS before its
+first share. A strobe follows the end of every share, and the comparator reads Ca against the
+threshold VTH with its inputs isolated. After n shares
 
     VACC(n) = VS - (VS - V0) (Ca/(Ca + Cs))^n
 
-and the count is the first n at which VACC exceeds VREF:
+and the count is the first share after which the comparator reads above its trip, a few mV below
+VTH:
 
-    n* = ln((VS - V0)/(VS - VREF)) / ln(1 + Cs/Ca)
+    n* = ln((VS - V0)/(VS - VTRIP)) / ln(1 + Cs/Ca)
+
+The logic reads the strobe after the first share of each clock period at the falling edge and the
+strobe after the second at the rising edge, so a count of 2k - 1 or 2k shares is latched at step k.
+Saturation is at 48 shares (24 clock periods), and the READY time is that of the earlier design
+with one share a period.
+
+Threshold
+---------
+
+A count taken against a fixed threshold weighs VDDIO about five times more than process against
+the output stage's edge rate, because one diode drop moves VX with VDDIO one for one while the
+process moves it by under 0.1 V. The comparator's threshold therefore rises with VDDIO. An rppd
+network from the switched stack supply, the VREF pin and ground gives
+
+    VTH = 0.06 VDDIO + 0.64 VREF
+
+which is 0.55 V at VDDIO 3.3 V and moves by 37 mV from 3.0 to 3.6 V. The supply and ground legs are
+switched with the stack, so the network draws 8 uA from VDDIO only while the detector is enabled,
+the VREF pin carries no current at 3.3 V, and the network is off while PD is high. All three legs
+are of one material, so the weights hold at every resistor corner. Two cap_cmim units on VTH take
+the comparator's kickback.
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
      - Value
-   * - Cs, Ca, Cd
-     - 2, 32 and 9 cap_cmim units of 5 um by 5 um
+   * - Csa, Csb, Ca, Cd
+     - 1, 1, 32 and 9 cap_cmim units of 5 um by 5 um
    * - VREFN, VREFP
      - 0.55 V
    * - V0
-     - 0.429 V
+     - 0.43 V
    * - VS over every condition
      - 0.60 to 0.95 V, at most 0.98 V (VDD - 0.1 V at 1.08 V)
-   * - Comparator trip, from the whole circuit
-     - 3.5 mV below VREF
+   * - VTH over every condition
+     - 0.531 to 0.568 V
    * - Count over every condition
-     - 4.2 to 19.2, saturation at 24
-   * - Stack current, both detectors
-     - 82 to 162 uA, 117 uA at tt
+     - 9 to 28 shares, saturation at 48
+   * - Stack and threshold current, each detector
+     - 53 to 103 uA
 
-Sweep
------
+Sweep and counts
+----------------
 
 scripts/det_sweep.tcl (``make sweep-detector``) runs the two detector schematics at DC over the
 five process corners (with the resistor and capacitor corners that the sign-off corners pair with
 them), -40, 27 and 105 C, and VDDIO 3.0, 3.3 and 3.6 V, and writes doc/det_sweep.csv with VS, VX,
-the stack currents, the current of a 10 um output-type device at half swing, and the count from the
-equation above, with the comparator's trip level in place of VREF in the denominator. The trip
-level is taken from the whole circuit: the top bench at tt counts 7 where the plain equation gives
-7.26, and at ss, -40 C and 3.0 V counts 13 where it gives 12.6, which puts the trip 3.4 to 3.8 mV
-below VREF (switch charge and the comparator's sampling capacitor on the accumulator). The figures
-below come from that run (schematic, DC, equation counts with a 3.5 mV trip).
+VTH, the stack currents, the current of a 10 um output-type device at half swing, and the count
+from the equation above with the trip 3.5 mV below VTH.
+
+The equation does not give the counts that the core latches, because the comparator's kickback
+and the switches' charge move the accumulator by a few mV at every strobe. scripts/core_counts.tcl
+(``make core-counts``) therefore runs one wake-up of espel_core with the logic at every condition of
+the sweep, reads the accumulator at each strobe, and writes doc/core_counts.csv with the latched
+count, the fractional share count at which the accumulator crosses VTH, the step ratio, V0 and
+VTH. ``CORE_NETLIST=build/extracted/espel_core.spice`` runs it on the extracted core. The
+sensitivities below come from the schematic run of that script.
 
 .. list-table::
    :header-rows: 1
 
-   * - Sensitivity at tt
+   * - Sensitivity at tt, fractional shares
      - NMOS count
      - PMOS count
    * - VDDIO, 3.0 to 3.6 V at 27 C
-     - -1.1 per 100 mV
-     - -1.2 per 100 mV
+     - -0.93 per 100 mV
+     - -1.11 per 100 mV
    * - Temperature, -40 to 105 C at 3.3 V
-     - +0.15 per 10 K
-     - +0.13 per 10 K
-   * - Process, ss less ff at 27 C and 3.3 V
-     - +1.5
-     - +1.5
+     - +0.28 per 10 K
+     - +0.24 per 10 K
+   * - ss less tt at 27 C and 3.3 V
+     - +2.06
+     - +1.96
+   * - tt less ff at 27 C and 3.3 V
+     - +1.31
+     - +1.37
 
 The count's sensitivity to a pure threshold shift is not run yet; it belongs to the datasheet.
 
 Encoder tables
 --------------
 
-scripts/encoder_fit.tcl reads doc/det_sweep.csv and doc/driver_sweep.csv (the driver chain's edge
-rates at every condition and code, from scripts/driver_sweep.tcl) and chooses, for each count, the
-code whose edge rates over the conditions that land on that count lie closest to 1.47 V/ns, the
-geometric centre of 1.2 to 1.8 V/ns. The tables are monotone, and counts 7 and 8 each take a
-higher code than the count below. The order bench (whole core with the logic, five processes at
-27 C and nominal supplies, typical passives) counts 9, 7 and 6 at ss, tt and ff on both sides, 8 and
-7 on the NMOS side at sf and fs, and 8 and 6 on the PMOS side at fs and sf, so those steps keep the
-five processes apart. The NMOS table sets the falling edge and the PMOS table the rising one. From
-the two sweeps every condition lands between 1.14 and 1.92 V/ns. This is a prediction from DC counts
-and separate driver runs; the edge_rate rows are judged on the whole circuit.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Count
-     - 0 to 6
-     - 7
-     - 8 to 11
-     - 12 to 14
-     - 15 to 18
-     - 19 to 24
-   * - Ncode
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-     - 6
-
-.. list-table::
-   :header-rows: 1
-
-   * - Count
-     - 0 to 5
-     - 6
-     - 7
-     - 8 to 14
-     - 15 to 18
-     - 19 to 24
-   * - Pcode
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-     - 7
-
-A side whose comparator has not fired by count 24 is set to code 7.
+scripts/encoder_fit.tcl reads the counts (doc/core_counts.csv by default) and the driver chain's
+edge rates at every condition and code (doc/driver_sweep.csv, from scripts/driver_sweep.tcl), and
+chooses for each side the monotone table with the largest worst-case margin to 1.0 to 2.0 V/ns, in
+log edge rate, over every condition that lands on each count. The tables must also give ss a higher
+code than tt and tt a higher code than ff at 27 C and 3.3 V on both sides, and sf and fs different
+codes on each side. Ties are broken by the sum of squared log distances from 1.41 V/ns. With
+``-write 1`` the script writes the thresholds (the count at which each code from 1 to 7 begins)
+into rtl/espel_ctrl.sv. The NMOS table sets the falling edge and the PMOS table the rising one. A
+side whose comparator has not fired by share 48 is set to code 7.

@@ -99,3 +99,34 @@ VREF from an rppd network switched with the stack), which takes most of the VDDI
 the count. The fit then predicts 19.5 and 15.6 percent, with gaps of 1.9 and 1.1 shares (NMOS) and
 1.8 and 1.2 shares (PMOS) at 27 C. Run: detector sweep, schematic, DC equation counts with the
 comparator trip 3.5 mV below the threshold.
+
+Reference pin feeding the stack in power-down
+---------------------------------------------
+
+With the threshold network's supply leg tied straight to VTH, a DC run of the core in its
+power-down state at ff, 105 C drew 0.57 uA from the two VREF pins. Cause: with the stack switch
+off, the pin fed VTH, the 167 kohm leg and the diode to ground, and at 105 C the diode leaks at
+half a volt. Fix: a thick-oxide switch joins that leg to VTH, driven by the same local enable as
+the ground leg. The pins then draw 9 nA. Run: espel_core alone at DC, ff, 105 C, schematic.
+
+Inner nets of the extracted core not found by the top bench
+-----------------------------------------------------------
+
+The first run of the top bench on the extracted core gave no figure at any corner, because
+ngspice found no vector v(xdut.xcore.xndet.vs). Cause: the extracted core is flat, and signoff
+renames inner nets (xndet/vs becomes xndet_vs) only for probes of a cell that the deck
+instantiates itself, while the top bench reaches the core through espel. Fix: the top bench
+probes xdut.xcore.xndet_vs and xdut.xcore.xpdet_vs. Run: signoff sim, top bench, extracted core.
+
+Power-down margin taken by the count logic
+------------------------------------------
+
+Two shares a clock period need two more flip-flops (the strobe after the first share of each
+period is kept from the falling edge) and a wider encoder, and the first synthesis gave 131 cells
+and 1.998 uA at ff, 105 C against the 2 uA limit, where the logic of one share a period gave 103
+cells and 1.71 uA. Cause: the count 2k - 1 or 2k was formed with a subtractor before seven
+threshold compares on each side. Fix: each threshold is compared with the count plus one, which is
+the step counter with the inverted odd bit appended, so no subtractor is needed (118 cells). The
+powerdown bench then gives 1.959 uA on the extracted core, 41 nA inside the limit, which leaves
+little room for the cells that the routed netlist will add. Runs: Yosys statistics, powerdown
+bench at ff, synthesised logic in transistors.

@@ -19,8 +19,8 @@ module espel_ctrl (
 
   // encoder thresholds in shares, lowest first, from scripts/encoder_fit.tcl (generated, do not edit)
   // The code is the number of thresholds at or below the count, so each table stays monotone.
-  localparam logic [41:0] NCODE_STEPS = {6'd10, 6'd13, 6'd14, 6'd18, 6'd26, 6'd27, 6'd63};
-  localparam logic [41:0] PCODE_STEPS = {6'd10, 6'd12, 6'd13, 6'd15, 6'd20, 6'd27, 6'd28};
+  localparam logic [41:0] NCODE_STEPS = {6'd10, 6'd12, 6'd13, 6'd17, 6'd24, 6'd25, 6'd63};
+  localparam logic [41:0] PCODE_STEPS = {6'd10, 6'd12, 6'd13, 6'd14, 6'd20, 6'd21, 6'd63};
 
   localparam logic [4:0] LAST_STEP  = 5'd24;
   localparam logic [2:0] SATURATED  = 3'd7;
@@ -43,13 +43,14 @@ module espel_ctrl (
   logic       gate_latch;
   logic       active;
   logic       nodd, podd;
-  logic [5:0] ncount, pcount;
+  logic [5:0] ncount_plus_one, pcount_plus_one;
   logic       sample, saturate, nhit, phit, finish;
 
-  function automatic logic [2:0] encode(input logic [41:0] steps, input logic [5:0] count);
+  // count + 1 = {step, ~odd} needs no subtractor, so each threshold is a compare against it
+  function automatic logic [2:0] encode(input logic [41:0] steps, input logic [5:0] count_plus_one);
     encode = 3'd0;
     for (int index = 0; index < 7; index++)
-      if (count >= steps[6 * (6 - index) +: 6])
+      if (count_plus_one > steps[6 * (6 - index) +: 6])
         encode = encode + 3'd1;
   endfunction
 
@@ -88,8 +89,8 @@ module espel_ctrl (
       podd <= cmpp;
     end
 
-  assign ncount   = {step, 1'b0} - {5'd0, nodd};
-  assign pcount   = {step, 1'b0} - {5'd0, podd};
+  assign ncount_plus_one   = {step, ~nodd};
+  assign pcount_plus_one   = {step, ~podd};
   assign sample   = (state == COUNT) && (step != 5'd0);
   assign saturate = (step == LAST_STEP);
   assign nhit     = sample && !ndone && (nodd || cmpn || saturate);
@@ -125,13 +126,13 @@ module espel_ctrl (
     if (!resetb)
       ncode <= RESET_CODE;
     else if (nhit)
-      ncode <= (nodd || cmpn) ? encode(NCODE_STEPS, ncount) : SATURATED;
+      ncode <= (nodd || cmpn) ? encode(NCODE_STEPS, ncount_plus_one) : SATURATED;
 
   always_ff @(posedge gclk or negedge resetb)
     if (!resetb)
       pcode <= RESET_CODE;
     else if (phit)
-      pcode <= (podd || cmpp) ? encode(PCODE_STEPS, pcount) : SATURATED;
+      pcode <= (podd || cmpp) ? encode(PCODE_STEPS, pcount_plus_one) : SATURATED;
 
   // detector controls
   assign det_en = (state == SETTLE1) || (state == SETTLE2) || (state == START) || (state == COUNT);

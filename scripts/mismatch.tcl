@@ -9,9 +9,9 @@ array set opt $argv
 
 # the three conditions of least margin in the last sign-off run: {corner temp vddio}
 set conditions {
-    {ff -40 3.6}
     {fs 105 3.6}
-    {ss -40 3.6}
+    {ff -40 3.0}
+    {fs -40 3.6}
 }
 set top_samples 6
 set order_samples 10

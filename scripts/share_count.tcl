@@ -104,14 +104,15 @@ proc share_count::crossing {start levels trip} {
     error "the accumulator never reached [format %.4f $trip] V"
 }
 
-# step ratio of the recursion level(k) = target - (target - level(k - 1)) * ratio, from three
-# levels a share apart: ratio = (l2 - l1) / (l1 - l0)
+# step ratio of the recursion level(k) = target - (target - level(k - 1)) * ratio. The two
+# sampling capacitors alternate, so steps are compared two shares apart:
+# ratio^2 = (l(k+3) - l(k+2)) / (l(k+1) - l(k))
 proc share_count::ratio {levels} {
-    if {[llength $levels] < 3} { error "fewer than three levels" }
+    if {[llength $levels] < 4} { error "fewer than four levels" }
     set ratios {}
-    foreach l0 [lrange $levels 0 end-2] l1 [lrange $levels 1 end-1] l2 [lrange $levels 2 end] {
-        if {$l1 - $l0 <= 0} { error "the accumulator did not rise" }
-        lappend ratios [expr {($l2 - $l1) / ($l1 - $l0)}]
+    foreach l0 [lrange $levels 0 end-3] l1 [lrange $levels 1 end-2] l2 [lrange $levels 2 end-1] l3 [lrange $levels 3 end] {
+        if {$l1 - $l0 <= 0 || $l3 - $l2 <= 0} { error "the accumulator did not rise" }
+        lappend ratios [expr {sqrt(($l3 - $l2) / ($l1 - $l0))}]
     }
     set ratios [lsort -real $ratios]
     return [lindex $ratios [expr {[llength $ratios] / 2}]]

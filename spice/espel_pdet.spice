@@ -11,16 +11,17 @@ xrbot vs VSS VSS rppd w=0.5u l=26u b=0 $ vs 0.61 to 0.96 V over every condition
 * comparator threshold
 * vth = 0.06 VDDIO + 0.64 VREF, 0.55 V at VDDIO 3.3 V. The count would otherwise weigh VDDIO five
 * times more than process against the output stage's edge rate, so the threshold rises with VDDIO
-* by as much of that as the sweep allows. One material keeps the weights at every resistor corner,
-* and both legs to a supply switch with the stack, so the VREF pin carries no current.
+* by as much of that as the sweep allows. One material keeps the weights at every resistor corner.
+* Both supply legs switch off with the stack, so the VREF pin carries no current while PD is high.
 xrvt1_1 top vt1_1 VSS rppd w=0.5u l=64u b=0 $ 167 kohm in five drawn pieces, 8 uA
 xrvt1_2 vt1_1 vt1_2 VSS rppd w=0.5u l=64u b=0
 xrvt1_3 vt1_2 vt1_3 VSS rppd w=0.5u l=64u b=0
 xrvt1_4 vt1_3 vt1_4 VSS rppd w=0.5u l=64u b=0
-xrvt1_5 vt1_4 VTH VSS rppd w=0.5u l=64u b=0
+xrvt1_5 vt1_4 vt1_5 VSS rppd w=0.5u l=64u b=0
+xmvt1 vt1_5 en VTH VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2 kohm on, 1 percent of the leg
 xrvt2 VREF VTH VSS rppd w=0.5u l=30u b=0 $ 16 kohm, no current at 3.3 V
 xrvt3 VTH vtg VSS rppd w=0.5u l=64u b=0 $ 33 kohm, 8 uA
-xmvt vtg en VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.5 kohm on, 1.5 percent of the leg
+xmvt3 vtg en VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.5 kohm on, 1.5 percent of the leg
 xmenp en ENB VDDIO VDDIO sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one gate load
 xmenn en ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one gate load
 xcvt1 VTH VSS cap_cmim w=5u l=5u $ takes the comparator's kickback

@@ -2,28 +2,32 @@
 
 Espel is a 3.3 V GPIO output driver hard macro on IHP SG13G2. At every wake-up it measures the
 strength of its own sg13_hv NMOS and PMOS devices with two switched-capacitor detectors, turns the
-two cycle counts into 3-bit drive codes, and enables 4 to 11 output units on each side, so that the
+two share counts into 3-bit drive codes, and enables 4 to 11 output units on each side, so that the
 20 to 80 percent edge rate into 10 pF stays between 1.0 and 2.0 V/ns at every process corner,
 supply (VDD 1.08 to 1.32 V, VDDIO 3.0 to 3.6 V) and junction temperature (-40 to 105 C).
 
 ```
             VDD domain (sg13_lv)                                  VDDIO domain (sg13_hv)
 
- CLK ----> clock gate --GCLK--> espel_phase --PH1,PH2,STB--+
- PD -----+                                                 |
- RESETB -+--> espel_ctrl (SystemVerilog)                   v
-              step counter, encoders,  <--CMPN,CMPP-- espel_comp x2 <--ACCN,ACCP-- espel_ndet, espel_pdet
-              code latch, READY                                    (diode, rppd divider, Cs, Ca, Cd)
+ CLK ----> clock gate --GCLK--> espel_phase --PH1,PH2,PH1G,PH2G,STB--+
+ PD -----+                                                            |
+ RESETB -+--> espel_ctrl (SystemVerilog)                              v
+              step counter, encoders,  <--CMPN,CMPP-- espel_comp x2 <--ACC,VTH-- espel_ndet, espel_pdet
+              code latch, READY                           (diode, rppd divider, Csa, Csb, Ca, Cd, VTH network)
                 |--DET_EN--------------------------> espel_ls --> stack enable (sg13_hv PMOS)
                 |--HOLD, CLR, SHARE, CNT-----------> detector switches, phase enable
                 +--> Ncode[2:0], Pcode[2:0], READY
  DOUT ---------------> espel_ls x9 (DOUT, READY, DET_EN, codes) --> espel_predrv --> espel_out --> PAD
- VREFN, VREFP -------> detectors (accumulator hold level and comparator threshold)
+ VREFN, VREFP -------> detectors (accumulator hold level, and with VDDIO the comparator threshold)
 ```
 
-espel_core holds the two detectors, the two StrongARM comparators and the phase generator. The
-logic runs as RTL under ngspice's d_cosim with Icarus in the whole-circuit benches, and as its
-synthesised sg13g2 netlist in transistors in the current benches.
+espel_core holds the two detectors, the two StrongARM comparators and the phase generator. It is
+drawn in Magic by layout/espel_core.tcl and every whole-circuit bench simulates its extracted
+netlist. Two one-unit sampling capacitors share with the accumulator in turn, two shares a clock
+period, and the comparator's threshold rises with VDDIO (0.06 VDDIO + 0.64 VREF) so that the count
+weighs supply and device strength as the output stage does. The logic runs as RTL under ngspice's
+d_cosim with Icarus in the whole-circuit benches, and as its synthesised sg13g2 netlist in
+transistors in the current benches.
 
 ## Pins
 
@@ -33,7 +37,7 @@ synthesised sg13g2 netlist in transistors in the current benches.
 | PD | in | VDD | power-down, active high; clears the sequence and READY, holds the codes |
 | RESETB | in | VDD | reset, active low; also sets both codes to 4 |
 | CLK | in | VDD | 20 MHz detection clock; may run during power-down |
-| VREFN, VREFP | in | analog | detector references, 0.55 V DC |
+| VREFN, VREFP | in | analog | detector references, 0.55 V DC; no current while PD is high |
 | PAD | out | VDDIO | driver output; load 2 pF, then 20 ohm, then 10 pF |
 | Ncode[2:0], Pcode[2:0] | out | VDD | drive codes; 0 adds no segment, 7 adds all three |
 | READY | out | VDD | both codes latched, pad enabled |
@@ -75,9 +79,11 @@ built yet, is listed in signoff/pending.
 
 ## Use
 
-The project needs the sign-off command `signoff`, which is installed on the design machines. Its
-last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss
-is on the pending list, signoff/pending, which CI prints.
+The project needs the IHP SG13G2 open PDK under PDK_ROOT (default /opt/pdk), ngspice with its
+XSPICE d_cosim, Icarus Verilog, Yosys with its built-in read_slang, Magic 8.3, KLayout, Tcl and make,
+and the sign-off command `signoff`, all of which are installed on the design machines. The last
+line of `signoff` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+miss is on the pending list, signoff/pending, which CI prints.
 
 Run the whole circuit at typical (tt, 27 C, VDD 1.2 V, VDDIO 3.3 V), which prints the codes, the
 READY time and both edge rates:
@@ -90,11 +96,17 @@ configuration in signoff/):
     make test
 
 Both build the logic from source first (Icarus image for d_cosim, Yosys netlist, transistor
-netlist). The detector and driver sweeps that set the encoder tables run outside CI with
-`make sweep-detector` and `make sweep-driver`, and `tclsh scripts/encoder_fit.tcl` fits the tables.
+netlist) and draw the core (`make layout`). Outside CI, `make sweep-detector` and
+`make sweep-driver` run the detector and driver sweeps, `make core-counts
+CORE_NETLIST=build/extracted/espel_core.spice` runs one wake-up of the extracted core at every sweep
+condition (after `signoff extract signoff/core.toml espel_core`), `tclsh scripts/encoder_fit.tcl
+-write 1` fits the encoder tables to those counts, and `make mismatch` and `make crossings` run the
+mismatch samples and the crossings of the specification's ranges. `make layout-png` draws the
+layout pictures.
 
 ## Documents
 
-doc/detector.rst gives the detector design and its sweep, doc/design_review.rst the review of the
-plan, doc/failures.rst the design failures met and their fixes, and doc/cpu_time.rst the CPU time of
-each bench.
+doc/detector.rst gives the detector design, its sweep and the encoder fit, doc/layout.rst the drawn
+core, doc/mismatch.rst and doc/crossings.rst the runs outside CI, doc/design_review.rst the review
+of the plan, doc/failures.rst the design failures met and their fixes, and doc/cpu_time.rst the CPU
+time of each bench.
