@@ -32,9 +32,10 @@ cready ready 0 5f
 .control
 set num_threads=1
 save i(vvdd) i(vvddio)
-tran 0.2n 2.6u
-meas tran ivdd avg i(vvdd) from=1.6u to=2.6u
-meas tran ivddio avg i(vvddio) from=1.6u to=2.6u
+* ten clock periods, from 0.4 us after the reset pulse
+tran 0.2n 1.5u
+meas tran ivdd avg i(vvdd) from=1.0u to=1.5u
+meas tran ivddio avg i(vvddio) from=1.0u to=1.5u
 let vdd_ua = -ivdd * 1e6
 let vddio_ua = -ivddio * 1e6
 let total_ua = vdd_ua + vddio_ua

@@ -1,9 +1,11 @@
 CPU time of the benches
 =======================
 
-Each figure is the CPU time of one ngspice run of the bench at tt on this design machine, with
-one thread (``set num_threads=1``), from the schematic. The runs were plain ngspice runs of the
-same deck and cells, or ``signoff sim`` runs where the table says so.
+Each figure is the CPU time of one ngspice run of the bench at tt on this design machine, with one
+thread (``set num_threads=1``). The core is its extraction where the table says so, and the
+schematic otherwise. The top bench figures come from plain ngspice runs of the decks that
+``signoff sim`` wrote, timed with /usr/bin/time while other runs shared the machine. The other
+figures were taken on the schematic of the first release and were not timed again.
 
 .. list-table::
    :header-rows: 1
@@ -12,40 +14,49 @@ same deck and cells, or ``signoff sim`` runs where the table says so.
      - Simulated time
      - CPU time at tt
      - Runs in a sign-off run
-   * - top
+   * - top, extracted core
+     - 4.9 us, three wake-ups
+     - 4 min 24 s
+     - 21
+   * - top, schematic core, two shares a period
+     - 4.9 us, three wake-ups
+     - 2 min 56 s
+     - (not signed off)
+   * - top, schematic core of the first release
      - 4.9 us, three wake-ups
      - 2 min 40 s
-     - 21
+     - (not signed off)
    * - prbs, 100 Mb/s
      - 4.5 us, one wake-up and 127 bits
-     - 5 min 50 s
+     - 5 min 50 s (first release, schematic)
      - 10 (150 Mb/s runs are shorter)
    * - detection, logic in transistors
      - 3.0 us
-     - 7 min 25 s
+     - 7 min 25 s (first release, schematic)
      - 1
    * - powerdown, logic in transistors
-     - 2.6 us
-     - 5 min 30 s (ff, 105 C)
+     - 1.5 us (2.6 us in the first release)
+     - 5 min 30 s for 2.6 us (first release, schematic, ff, 105 C)
      - 5
    * - startup
      - 0.6 us
-     - under 30 s (signoff sim)
-     - 5, and 5 more for the planted fault
+     - under 30 s
+     - 5 in signoff/espel.toml, 3 in signoff/core.toml
    * - offset
      - 12.3 us, comparator alone
-     - about 30 s a sample (signoff sim, 20 samples in 10 min of CPU)
+     - about 30 s a sample (first release, schematic)
      - 20
    * - order
      - 2.4 us, five processes
-     - 3 min over five runs (signoff sim)
+     - about 1 min a process
      - 1
    * - logic, reset
      - RTL in Icarus
      - under 1 s
      - 1 each
 
-The top bench first took 6 min for 6.2 us with Gear integration and a relative tolerance of 1e-4.
-With ngspice's default trapezoidal integration and tolerance, and a timeline cut to 4.9 us with
-DOUT switching only where a check needs it, it takes 2 min 40 s. The clock stops after READY, and
-every deck saves only the nodes that it measures.
+The extracted core costs half as much again as its schematic in the top bench: the extraction adds
+about 1.3 pF of wiring on some 130 nets, and two shares a clock period double the strobes and
+comparator decisions of every wake-up. The powerdown bench averages over ten clock periods from
+0.4 us after the reset pulse, where it averaged over twenty periods from 1.0 us after it in the
+first release. No row was dropped.

@@ -108,11 +108,11 @@ three cores). To rerun the core alone, use ``tclsh scripts/crossings.tcl -blocks
 Results
 -------
 
-All figures are from one ``make crossings`` run on 23 December 2026, 04:14 to 04:21 UTC, from the
-schematic (no layout is drawn). The driver cells and the comparator are those of commit a307acf.
-The detector core and the logic are the uncommitted versions in the working tree at the time of
-the run (spice files of 04:14 UTC, rtl/espel_ctrl.sv of 04:15 UTC), so the core lines must be read
-again once that work is committed.
+The driver and order lines come from one ``make crossings`` run on 23 December 2026, 06:36 to
+06:44 UTC, and the comparator and core lines from ``tclsh scripts/crossings.tcl -blocks
+"comparator core"`` at 06:58 UTC, both with the design files of commit adccc09. The driver cells are schematic. The
+comparator and the core are the extracted netlists of the drawn cells, and the order bench runs the
+extracted core with the logic of that commit.
 
 .. list-table::
    :header-rows: 1
@@ -144,86 +144,69 @@ again once that work is committed.
      - met
    * - comparator
      - ss_cold
-     - 0.728 mV
+     - 5.698 mV
      - none for one sample
      - ran
    * - comparator
      - ff_hot_low
-     - 0.870 mV
+     - 6.436 mV
      - none for one sample
      - ran
    * - comparator
      - ff_wcs
-     - 0.783 mV
+     - 6.348 mV
      - none for one sample
      - ran
    * - comparator
      - ss_bcs
-     - 0.631 mV
+     - 5.796 mV
      - none for one sample
      - ran
    * - core
      - ss_cold
-     - 8.373 ns, 315.2 mV (VS 0.665 V NMOS, 0.651 V PMOS)
+     - 9.803 ns, 315.2 mV (VS 0.665 V NMOS, 0.652 V PMOS)
      - at most 100 ns, at least 0 mV
      - met
    * - core
      - ff_hot_low
-     - 3.748 ns, 305.0 mV (VS 0.671 V, 0.675 V)
+     - 5.088 ns, 305.0 mV (VS 0.671 V, 0.675 V)
      - at most 100 ns, at least 0 mV
      - met
    * - core
      - ff_wcs
-     - 3.713 ns, 285.9 mV (VS 0.913 V, 0.934 V)
+     - 5.104 ns, 285.9 mV (VS 0.913 V, 0.934 V)
      - at most 100 ns, at least 0 mV
      - met
    * - core
      - ss_bcs
-     - 4.072 ns, 366.3 mV (VS 0.614 V, 0.596 V)
+     - 5.020 ns, 366.2 mV (VS 0.614 V, 0.596 V)
      - at most 100 ns, at least 0 mV
      - met
    * - order
      - ff_wcs
-     - 1 violation. Ncode tt 1, ss 2, ff 0, sf 1, fs 1. Pcode tt 1, ss 3, ff 0, sf 1, fs 2
+     - 1 violation. Ncode tt 1, ss 3, ff 1, sf 2, fs 1. Pcode tt 1, ss 3, ff 0, sf 1, fs 2
      - no violation
      - missed
    * - order
      - ss_bcs
-     - 0 violations. Ncode tt 3, ss 5, ff 1, sf 4, fs 2. Pcode tt 4, ss 5, ff 2, sf 3, fs 4
+     - 0 violations. Ncode tt 3, ss 5, ff 2, sf 4, fs 3. Pcode tt 4, ss 6, ff 3, sf 4, fs 5
      - no violation
      - met
 
-At ff_wcs (105 C, VDDIO 3.6 V) the order bench reads Ncode 1 at both sf and fs, where Ncode(sf)
-must lie above Ncode(fs). The same bench at corner ff with its own bcs passives orders every pair
-(Ncode sf 3, fs 1), so the wcs passives take the sf count down by two codes.
+At ff_wcs (105 C, VDD 1.32 V, VDDIO 3.6 V, wcs passives) the order bench reads Ncode 1 at both tt
+and ff, where Ncode(tt) must lie above Ncode(ff). Row codes_ordered is set at 27 C with typical
+passives, and there the extracted core orders every pair (order bench at tt: no violation, gaps of
+at least 2.0 shares, from ``signoff sim signoff/espel.toml top order`` at 06:06 UTC). At 105 C and
+3.6 V every process counts near the bottom of the tables (10 to 13 shares), where the NMOS table
+gives one code to counts 10 and 11, so the miss is listed here as a design finding and not as a
+failure of that row.
+
+The comparator's single sample at seed 1 lies 5 to 6 mV from zero on the extracted cell at every
+crossing, against 0.6 to 0.9 mV on the schematic at the same seed, because the extracted netlist
+numbers its devices differently and so draws a different mismatch sample. The 20 samples of row
+comparator_offset on the extracted comparator at tt range from -1.97 to 5.93 mV with a sigma of
+1.93 mV (``signoff sim signoff/espel.toml offset --corner tt``).
 
 The driver's rates hardly move with the passive corner, because the chain's only passive devices
 are the MIM capacitors of its level shifters. Code 4 runs above 2.0 V/ns only at ff_wcs, which has
 the ff corner's 3.6 V VDDIO, and code 0 still reaches the window there (1.149 and 1.018 V/ns).
-
-Reference runs
---------------
-
-These runs were made by hand right after, with the same schematic and logic files, to place the
-order results. Each is the order
-bench's five processes at a sign-off corner with that corner's own passives.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Command
-     - Violations
-     - Codes
-   * - ``signoff sim build/crossings/crossings.toml order_keep --corner tt``
-     - 1
-     - Ncode tt 1, ss 3, ff 1, sf 3, fs 1. Pcode tt 2, ss 4, ff 1, sf 1, fs 3
-   * - ``signoff sim build/crossings/crossings.toml order_keep --corner ff``
-     - 0
-     - Ncode tt 2, ss 3, ff 1, sf 3, fs 1. Pcode tt 3, ss 4, ff 1, sf 2, fs 4
-   * - ``signoff sim build/crossings/crossings.toml order_keep --corner ss``
-     - 1
-     - Ncode tt 1, ss 3, ff 1, sf 3, fs 1. Pcode tt 3, ss 4, ff 1, sf 1, fs 4
-
-At tt, the condition of row codes_ordered, the working-tree core reads Ncode 1 at both tt and ff,
-so the row itself is missed with these files. The same pair is equal at corner ss with its wcs
-passives, and ordered at ss_bcs.

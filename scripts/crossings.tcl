@@ -17,7 +17,7 @@ set crossings {
 set blocks {
     driver {benches/driver.sp {espel_ls espel_predrv espel_out}
         {rise_vns_4 fall_vns_4 rise_vns_0 fall_vns_0 rise_vns_7 fall_vns_7}}
-    comparator {benches/offset.sp {} offset_mv}
+    comparator {benches/offset.sp espel_comp offset_mv}
     core {benches/startup.sp {espel_core espel_ls} {settle_ns vs_margin_mv vs_n_v vs_p_v}}
     order {scripts/order_bench.tcl espel_core
         {violations ncode_tt ncode_ss ncode_ff ncode_sf ncode_fs pcode_tt pcode_ss pcode_ff pcode_sf pcode_fs}}
@@ -124,8 +124,10 @@ proc bench {block passives} {
             puts "offset_mv = [figure $log offset_mv]"
         }
         core {
+            # the extracted core is flat, so its inner nets carry the instance path in their names
             set header [rewrite $header $passives 0]
-            set log [simulate $dir/run [compose $deck $header $netlist]]
+            set text [string map {xcore.xndet.vs xcore.xndet_vs xcore.xpdet.vs xcore.xpdet_vs} [compose $deck $header $netlist]]
+            set log [simulate $dir/run $text]
             foreach name $figures {
                 puts "$name = [figure $log $name]"
             }
