@@ -60,3 +60,14 @@ about 1.3 pF of wiring on some 130 nets, and two shares a clock period double th
 comparator decisions of every wake-up. The powerdown bench averages over ten clock periods from
 0.4 us after the reset pulse, where it averaged over twenty periods from 1.0 us after it in the
 first release. No row was dropped.
+
+Sign-off run
+------------
+
+CI in a clean clone of commit 68e38e6 took 2158 s of wall time on 8 cores: 61 s for
+signoff/core.toml (DRC, LVS, extraction, three startup runs and two planted faults) and 2087 s for
+signoff/espel.toml, against an aim of 30 minutes. The longest single run was the powerdown bench at
+ss (-40 C, 1.08 V), which ran from about 19 to 36 minutes into the espel.toml run, slowed by the
+power-up of the transistor-level logic and the extracted core at the cold corner. The detection
+bench started 20 minutes into the run and took about 12 minutes. The aim is therefore missed by
+6 minutes, and the miss is on the pending list (ci_wall_time).

@@ -109,8 +109,9 @@ to R14. The last column names the test or run that covers the case in this relea
      - degrading
      - Two shares a clock period, a comparator threshold that rises with VDDIO (0.06 VDDIO +
        0.64 VREF), and encoder tables fitted for the largest worst-case margin to 1.0 to 2.0 V/ns.
-     - Edge-rate rows at every condition; ``make mismatch`` (top bench, 6 seeds at the three
-       conditions of least margin), recorded in doc/mismatch.rst.
+     - Edge-rate rows at every condition on the extracted core; ``make mismatch`` (top bench, 6
+       seeds at the three conditions of least margin, every sample inside the window), recorded in
+       doc/mismatch.rst.
    * - R11
      - CLK loads the clock-gate latch and its AND gate, so the stock clock-tree step buffers the
        free-running clock, which toggles through power-down.
@@ -123,7 +124,8 @@ to R14. The last column names the test or run that covers the case in this relea
      - blocking
      - Two shares a clock period, which doubles every count in the same time.
      - The project's own row process_gap (order bench, smallest fractional gap, at least one
-       share) and row codes_ordered.
+       share) and row codes_ordered, both on the extracted core. Under mismatch 3 of 10 samples
+       still put tt on the NMOS code of ss (doc/mismatch.rst), a miss on the pending list.
    * - R13
      - The plain equation's counts miss the transistors' by one count, so a refit on them moves
        edges by up to 12 percent.

@@ -57,10 +57,13 @@ substrate taps are the VSS rails 4 to 8 um away.
 Checks
 ------
 
-The kit's KLayout deck reports no DRC error on espel_core and on espel_comp, and LVS matches 352
-devices and 13 ports (espel_core) and 51 devices and 6 ports (espel_comp), both as signoff run
-signoff/core.toml and signoff run signoff/espel.toml report them. Density and antenna rules are
-not run. Extraction is capacitance only.
+The kit's KLayout deck reports no DRC error on espel_core, and LVS matches 352 devices and 13
+ports, as ``signoff run signoff/core.toml`` reports them. On espel_comp alone the same checks give
+no DRC error and a match of 51 devices and 6 ports (a trial configuration of the comparator alone,
+not in CI). Density and antenna rules are not run. Extraction is capacitance only. Two planted
+faults in signoff/core.toml are caught by LVS: a resistor of the wrong material in the schematic
+(divider_leg_rhigh) and one capacitor unit of the wrong group in the layout script's table
+(capgrid_unit_typo).
 
 Extracted capacitance
 ---------------------

@@ -45,37 +45,41 @@ transistors in the current benches.
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet). They come from `signoff run
-signoff/espel.toml` in a clean clone of commit 489698d, except the startup rows, which come from
-`signoff sim signoff/espel.toml startup` at the five corners after the startup deck was given a
-supply ramp (its ss run had found no operating point). Rows at every corner also run at -40 and
-105 C and at VDDIO 3.0 and 3.6 V.
+The figures come from `signoff run` on signoff/core.toml and signoff/espel.toml in a clean clone of
+commit 68e38e6 (CI wall time 2158 s, "33 passed, 0 failed"). Every bench simulates the extracted
+espel_core and the extracted espel_comp, with the level shifters, pre-driver and output stage as
+schematics with estimated wire loads, so each figure below that involves the core is labelled
+extracted. Rows at every corner also run at -40 and 105 C and at VDDIO 3.0 and 3.6 V.
 
-| row | limit | worst | unit | where | range | status |
-|---|---|---|---|---|---|---|
-| function_typical (faults) | at most 0 | 0 | | tt | 0 | met |
-| function (faults) | at most 0 | 0 | | every corner | 0 | met |
-| edge_rate | 1.0 to 2.0 | 1.024 | V/ns | ss, 105 C, 3.6 V | 1.024 to 1.866 | met |
-| edge_rate_tight (stretch) | 1.2 to 1.8 | 1.024 | V/ns | ss, 105 C, 3.6 V | 1.024 to 1.866 | missed, 5 of 20 outside |
-| ready_time | at most 2.0 | 1.351 | us | ss, 105 C, 3.0 V | 0.601 to 1.351 | met |
-| accumulator_low | at least 0.4 | 0.424 | V | ss, -40 C, 3.0 V | 0.424 to 0.433 | met |
-| accumulator_high | at most 0.9 | 0.602 | V | sf, -40 C, 3.6 V | 0.556 to 0.602 | met |
-| prbs7_100 | at least 90 | 100 | % | every corner | 100 | met |
-| prbs7_150 (stretch) | at least 90 | 99.95 | % | ff | 99.95 to 99.99 | met |
-| powerdown_current | at most 2 | 1.710 | uA | ff | 0.004 to 1.710 | met |
-| detection_current | at most 200 | 107.6 | uA | tt | | met |
-| codes_ordered | at most 0 | 0 | | five processes at 27 C | | met |
-| detector_startup | at most 100 | 1.64 | ns | sf | 1.23 to 1.64 | met (signoff sim) |
-| stack_headroom (own row) | at least 0 | 312 | mV | ss | 312 to 358 | met (signoff sim) |
-| comparator_offset | sigma at most 5 | 1.97 | mV | tt, 20 seeds | | met |
-| logic_bench | at most 0 | 0 | | RTL | | met |
-| logic_reset | at most 0 | 0 | | RTL | | met |
-| model_agreement | at most 10 | | % | | | not built yet |
-| flow_setup_slack, flow_hold_slack, flow_violations | | | | | | not built yet |
+| row | limit | worst | unit | where | range | source | status |
+|---|---|---|---|---|---|---|---|
+| function_typical (faults) | at most 0 | 0 | | tt | 0 | extracted | met |
+| function (faults) | at most 0 | 0 | | every corner | 0 | extracted | met |
+| edge_rate | 1.0 to 2.0 | 1.188 | V/ns | fs, 105 C, 3.6 V | 1.188 to 1.664 | extracted | met, 18.8 % margin |
+| edge_rate_tight (stretch) | 1.2 to 1.8 | 1.188 | V/ns | fs, 105 C, 3.6 V | 1.188 to 1.664 | extracted | missed, 1 of 20 outside |
+| ready_time | at most 2.0 | 1.051 | us | ss, 105 C, 3.0 V | 0.651 to 1.051 | extracted | met |
+| accumulator_low | at least 0.4 | 0.417 | V | ss, -40 C, 3.0 V | 0.417 to 0.432 | extracted | met |
+| accumulator_high | at most 0.9 | 0.614 | V | sf, 105 C, 3.6 V | 0.552 to 0.614 | extracted | met |
+| prbs7_100 | at least 90 | 100 | % | every corner | 100 | extracted | met |
+| prbs7_150 (stretch) | at least 90 | 99.95 | % | ff | 99.95 to 99.99 | extracted | met |
+| powerdown_current | at most 2 | 1.960 | uA | ff | 0.007 to 1.960 | extracted | met, 41 nA margin |
+| detection_current | at most 200 | 156.7 | uA | tt | | extracted | met |
+| codes_ordered | at most 0 | 0 | | five processes at 27 C | | extracted | met |
+| process_gap (own row) | at least 1 | 2.016 | shares | five processes at 27 C | | extracted | met |
+| detector_startup (core) | at most 100 | 9.80 | ns | ss | 4.19 to 9.80 | extracted | met |
+| stack_headroom (own row) | at least 0 | 315 | mV | ss | 315 to 361 | extracted | met |
+| comparator_offset | sigma at most 5 | 1.93 | mV | tt, 20 seeds | | extracted comparator | met |
+| logic_bench | at most 0 | 0 | | RTL | | RTL | met |
+| logic_reset | at most 0 | 0 | | RTL | | RTL | met |
+| model_agreement | at most 10 | | % | | | | not built yet |
+| flow_setup_slack, flow_hold_slack, flow_violations | | | | | | | not built yet |
 
-At tt the macro latches Ncode 2 and Pcode 3 (both counts 7), READY rises 0.75 us after PD falls,
-and the edges are 1.52 V/ns rising and 1.34 V/ns falling. Every figure that is not met, and every part not
-built yet, is listed in signoff/pending.
+signoff/core.toml also passes DRC (no violation) and LVS (352 devices and 13 ports match) on the
+drawn core, and both of its planted faults are caught. At tt the macro counts 12 shares on the NMOS
+side and 13 on the PMOS side, latches Ncode 2 and Pcode 3, READY rises 0.75 us after PD falls, and
+the edges are 1.52 V/ns rising and 1.34 V/ns falling. Outside CI, 18 mismatch samples at the three
+conditions of least margin stay between 1.175 and 1.701 V/ns (doc/mismatch.rst). Every figure that
+is not met, and every part not built yet, is listed in signoff/pending.
 
 ## Use
 
