@@ -68,7 +68,7 @@ the comparator's kickback.
    * - VTH over every condition
      - 0.531 to 0.568 V
    * - Count over every condition
-     - 9 to 28 shares, saturation at 48
+     - 9 to 25 shares on the extracted core (9 to 28 on the schematic), saturation at 48
    * - Stack and threshold current, each detector
      - 53 to 103 uA
 
