@@ -69,5 +69,6 @@ signoff/core.toml (DRC, LVS, extraction, three startup runs and two planted faul
 signoff/espel.toml, against an aim of 30 minutes. The longest single run was the powerdown bench at
 ss (-40 C, 1.08 V), which ran from about 19 to 36 minutes into the espel.toml run, slowed by the
 power-up of the transistor-level logic and the extracted core at the cold corner. The detection
-bench started 20 minutes into the run and took about 12 minutes. The aim is therefore missed by
-6 minutes, and the miss is on the pending list (ci_wall_time).
+bench started 20 minutes into the run and took about 12 minutes. A second clean-clone run, of
+commit a7c0aec (documents and pending list only), took 1948 s with the machine otherwise idle. The
+aim is therefore missed by 3 to 6 minutes, and the miss is on the pending list (ci_wall_time).
