@@ -52,6 +52,9 @@ the VREF pin carries no current at 3.3 V, and the network is off while PD is hig
 are of one material, so the weights hold at every resistor corner. Two cap_cmim units on VTH take
 the comparator's kickback.
 
+The figures below come from the detector sweep (schematic, DC, doc/det_sweep.csv) and, for the
+counts, from ``make core-counts`` on the extracted core (doc/core_counts.csv).
+
 .. list-table::
    :header-rows: 1
 

@@ -130,3 +130,14 @@ the step counter with the inverted odd bit appended, so no subtractor is needed 
 powerdown bench then gives 1.959 uA on the extracted core, 41 nA inside the limit, which leaves
 little room for the cells that the routed netlist will add. Runs: Yosys statistics, powerdown
 bench at ff, synthesised logic in transistors.
+
+Measurement scripts that did not follow the drawn core
+------------------------------------------------------
+
+Two scripts failed once the core was drawn. The order bench stopped under mismatch samples with
+"cannot set the process in: ... mos_tt_mismatch", and the crossing runs gave no comparator or core
+figure. Cause: the order bench rewrote only the plain mos_ sections of the header, and the crossing
+runs listed no cell for the comparator's bench and probed the core's inner nets by their schematic
+names. Fix: the order bench keeps a _mismatch suffix (with an own test), the comparator's crossing
+bench takes the drawn espel_comp, and the core's crossing bench probes xcore.xndet_vs and
+xcore.xpdet_vs. Runs: make mismatch and make crossings, extracted core.

@@ -36,7 +36,7 @@ xmsn shareb SHARE VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u p
 * two sampling capacitors in turn
 * csa samples vs on PH1 and shares with ca on PH2G, csb samples on PH2 and shares on PH1G, so ca
 * takes two shares a clock period and the count has twice the resolution in the same time.
-xmsa1n csa PH1 vs VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit settles within 2 ns at ss, -40 C, 1.08 V
+xmsa1n csa PH1 vs VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half the 2 um gate that sampled two units, for one unit
 xmsa1p csa PH1B vs VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ carries most of it at 0.6 V
 xmsa2n csa PH2G ACC VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as the sampling gate
 xmsa2p csa PH2GB ACC VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as the sampling gate

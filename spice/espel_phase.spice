@@ -92,18 +92,18 @@ xmph2g_p PH2G PH2GB VDD VDD sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u 
 
 * strobe after each share
 * STB rises as soon as PH2G or PH1G falls, before the other phase starts, and stays high for the
-* 3 to 4 ns of an rc copy of that phase, so the comparator regenerates with its inputs isolated
+* delay of an rc copy of that phase (5 ns at tt), so the comparator regenerates with its inputs isolated
 * and tracks the accumulator again for the rest of the half period.
 xmtail2a_n tail2_r PH2G VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ min
 xmtail2a_p tail2_r PH2G VDD VDD sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ min, leakage
 xrtail2 tail2_r tail2_c VSS rppd w=0.5u l=70u b=0 $ 36 kohm
-xctail2 tail2_c VSS cap_cmim w=10u l=10u $ 150 fF, 3.7 ns with 36 kohm
+xctail2 tail2_c VSS cap_cmim w=10u l=10u $ 150 fF, 5.4 ns time constant with 36 kohm
 xmtail2b_n tail2 tail2_c VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ min
 xmtail2b_p tail2 tail2_c VDD VDD sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ min, leakage
 xmtail1a_n tail1_r PH1G VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ min
 xmtail1a_p tail1_r PH1G VDD VDD sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ min, leakage
 xrtail1 tail1_r tail1_c VSS rppd w=0.5u l=70u b=0 $ 36 kohm
-xctail1 tail1_c VSS cap_cmim w=10u l=10u $ 150 fF, 3.7 ns with 36 kohm
+xctail1 tail1_c VSS cap_cmim w=10u l=10u $ 150 fF, 5.4 ns time constant with 36 kohm
 xmtail1b_n tail1 tail1_c VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ min
 xmtail1b_p tail1 tail1_c VDD VDD sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ min, leakage
 xmafter2_na after2_b tail2 after2_x VSS sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ two in series
