@@ -124,8 +124,10 @@ to R14. The last column names the test or run that covers the case in this relea
      - blocking
      - Two shares a clock period, which doubles every count in the same time.
      - The project's own row process_gap (order bench, smallest fractional gap, at least one
-       share) and row codes_ordered, both on the extracted core. Under mismatch 3 of 10 samples
-       still put tt on the NMOS code of ss (doc/mismatch.rst), a miss on the pending list.
+       share) and row codes_ordered, both on the extracted core. Under mismatch the order bench
+       at tt ran three draws of 10 samples (``make mismatch`` and its -seed option); the encoder
+       fit reads the first and keeps every pair apart over its spread, and no sample of the
+       three draws breaks the order (doc/mismatch.rst).
    * - R13
      - The plain equation's counts miss the transistors' by one count, so a refit on them moves
        edges by up to 12 percent.

@@ -119,9 +119,43 @@ Encoder tables
 scripts/encoder_fit.tcl reads the counts (doc/core_counts.csv by default) and the driver chain's
 edge rates at every condition and code (doc/driver_sweep.csv, from scripts/driver_sweep.tcl), and
 chooses for each side the monotone table with the largest worst-case margin to 1.0 to 2.0 V/ns, in
-log edge rate, over every condition that lands on each count. The tables must also give ss a higher
-code than tt and tt a higher code than ff at 27 C and 3.3 V on both sides, and sf and fs different
-codes on each side. Ties are broken by the sum of squared log distances from 1.41 V/ns. With
-``-write 1`` the script writes the thresholds (the count at which each code from 1 to 7 begins)
-into rtl/espel_ctrl.sv. The NMOS table sets the falling edge and the PMOS table the rising one. A
+log edge rate, over every condition that lands on each count. Ties are broken by the sum of squared
+log distances from 1.41 V/ns. With ``-write 1`` the script writes the thresholds (the count at
+which each code from 1 to 7 begins) into rtl/espel_ctrl.sv. The NMOS table sets the falling edge
+and the PMOS table the rising one. A
 side whose comparator has not fired by share 48 is set to code 7.
+
+The tables must also keep the process order of the order bench (ss above tt above ff on both
+sides, sf and fs apart on each side), and keep it under mismatch. The fit reads the order bench's
+counts from doc/order_counts.csv, which ``make mismatch`` writes: the nominal run and ten mismatch
+samples at tt (seed 1). For each pair of corners the table must step above the highest count that
+the stronger corner gave in any of these eleven runs and at or below the lowest count that the
+weaker corner gave, so a count that mismatch moves within the spread of the runs, on either corner,
+keeps the pair apart. The run of 23 December 2026 gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Side
+     - Counts of the order bench over 11 runs
+     - Step required in
+     - Thresholds, codes 1 to 7
+     - Worst predicted margin
+   * - NMOS
+     - ff 10 to 11, tt 12 to 13, ss 15 to 16, fs 11 to 12, sf 13 to 14
+     - 12 (ff, tt), 14 to 15 (tt, ss), 13 (fs, sf)
+     - 10, 12, 13, 15, 24, 25, never
+     - 19.5 percent
+   * - PMOS
+     - ff 10 to 11, tt 12 to 13, ss 15 to 17, sf 11 to 12, fs 14 to 15
+     - 12 (ff, tt), 14 to 15 (tt, ss), 13 to 14 (sf, fs)
+     - 10, 12, 13, 15, 20, 21, never
+     - 16.3 percent
+
+The predicted margin comes from the counts of doc/core_counts.csv and the rates of
+doc/driver_sweep.csv, not from a top bench run; the top bench figures are in the README. Against
+the tables of the previous fit (NMOS step at 17 in place of 15, PMOS at 14 in place of 15), only
+counts of 15 and 16 on the NMOS side and 14 on the PMOS side change code. Two further draws of ten
+samples each (``tclsh scripts/mismatch.tcl -seed 1 -benches order`` and ``-seed 2``, written to
+doc/order_counts_seed1.csv and doc/order_counts_seed2.csv), which the fit does not read, check the
+tables: doc/mismatch.rst gives all three draws.

@@ -141,3 +141,19 @@ runs listed no cell for the comparator's bench and probed the core's inner nets 
 names. Fix: the order bench keeps a _mismatch suffix (with an own test), the comparator's crossing
 bench takes the drawn espel_comp, and the core's crossing bench probes xcore.xndet_vs and
 xcore.xpdet_vs. Runs: make mismatch and make crossings, extracted core.
+
+Process order lost under mismatch
+---------------------------------
+
+Three of ten mismatch samples of the order bench at tt gave ss and tt the same NMOS code. Cause:
+the encoder fit took the counts of its process pairs from the detector sweep's full corners at 27
+C and 3.3 V (corner supplies and passives), where the order bench runs every process with the tt
+corner's supplies and passives, and it placed each step by edge margin alone, so the NMOS table
+stepped at 13, one share above tt's nominal count, and at 17, above ss's 16 in the order bench.
+A sample that moved tt to 13 then shared code 3 with ss. Fix: the fit reads the order bench's
+counts of the nominal run and ten mismatch samples (doc/order_counts.csv, written by make
+mismatch) and steps each pair above the stronger corner's highest count and at or below the weaker
+corner's lowest. The NMOS table now steps at 15 and the PMOS table at 15 in place of 14, the
+predicted worst margins are 19.5 (NMOS) and 16.3 (PMOS) percent, and two further draws of ten samples that
+the fit does not read give no violation. Runs: order bench at tt, extracted core, three draws of
+mismatch samples.

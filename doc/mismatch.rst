@@ -2,11 +2,14 @@ Mismatch runs
 =============
 
 ``make mismatch`` (scripts/mismatch.tcl) runs the top bench with 6 fixed mismatch seeds at each of
-the three edge-rate conditions of least margin, and the order bench at tt with 10 seeds. The
-figures below come from its run of 23 December 2026, 06:36 to 07:10 UTC, with the design files of
-commit adccc09, on the extracted core and comparator (the driver and level shifters are
-schematic). The three conditions were chosen from ``signoff sim signoff/espel.toml top`` on the
-same files, whose worst edge margins were 18.8, 20.2 and 22.8 percent.
+the three edge-rate conditions of least margin, and the order bench at tt with 10 seeds, on the
+extracted core and comparator (the driver and level shifters are schematic). The edge-rate figures
+below come from its run of 23 December 2026, 06:36 to 07:10 UTC, with the design files of commit
+adccc09; the three conditions were chosen from ``signoff sim signoff/espel.toml top`` on the same
+files, whose worst edge margins were 18.8, 20.2 and 22.8 percent. The encoder tables changed after
+that run (doc/detector.rst), but only at NMOS counts of 15 and 16 and a PMOS count of 14, which no
+sample of these three conditions reached, so every sample's codes stand. The order figures come
+from later runs, with the present tables.
 
 Edge rate
 ---------
@@ -41,14 +44,46 @@ except at the ends of the tables.
 Order at tt
 -----------
 
-Over 10 seeds the tt process counts 12 or 13 shares on both sides. The fractional counts at the
-threshold spread over 10.86 to 12.30 shares (NMOS) and 11.57 to 12.25 shares (PMOS), and the
-smallest process gap of any sample is 1.74 shares (row process_gap, nominal: 2.02 shares).
+The order bench at tt ran with three draws of ten mismatch samples each, on 23 December 2026 with
+the encoder tables of doc/detector.rst (NMOS steps 10, 12, 13, 15, 24, 25; PMOS steps 10, 12, 13,
+15, 20, 21). The first draw is signoff's own (``tclsh scripts/mismatch.tcl -benches order``,
+samples 1 to 10), whose counts the encoder fit reads (doc/order_counts.csv); the other two
+(``-seed 1`` and ``-seed 2``, samples 10001 to 10010 and 20001 to 20010, doc/order_counts_seed1.csv
+and doc/order_counts_seed2.csv) are not read by the fit and check it.
 
-Three of the ten samples (seeds 2, 7 and 10) give one order violation each: the tt process counts
-13 on the NMOS side, which the table gives code 3, the code of ss. The nominal run counts 12 at tt
-and 16 at ss on the NMOS side, but the NMOS table steps from code 2 to code 3 at 13 shares,
-one share above tt. The encoder fit places each step between neighbouring process corners where
-the edge margin is largest, and takes no account of the count's spread under mismatch. This is a
-design miss, listed in signoff/pending (order_under_mismatch). The fix is a fit that keeps each
-such step at least one share away from the nominal count of both corners where their gap allows.
+.. list-table::
+   :header-rows: 1
+
+   * - Draw
+     - tt counts, NMOS (fractional)
+     - tt counts, PMOS (fractional)
+     - Smallest process gap
+     - Order violations
+   * - signoff's own, read by the fit
+     - 12 to 13 (10.86 to 12.30)
+     - 12 to 13 (11.57 to 12.25)
+     - 1.740 shares
+     - 0 of 10 samples
+   * - seed 1
+     - 12 to 13 (10.83 to 12.55)
+     - 12 to 13 (11.16 to 12.12)
+     - 1.715 shares
+     - 0 of 10 samples
+   * - seed 2
+     - 12 to 13 (11.12 to 12.35)
+     - 12 to 13 (11.69 to 12.10)
+     - 1.793 shares
+     - 0 of 10 samples
+
+Every nominal run gives the same counts (tt 12 and 13, ss 16 and 16, ff 10 and 10 on the NMOS and
+PMOS sides), and the nominal smallest gap is 2.02 shares (row process_gap).
+
+Before the refit, the first draw gave one order violation in each of three samples (2, 7 and 10):
+the tt process counted 13 on the NMOS side, which the table of that time gave code 3, the code of
+ss (16 shares, below that table's step at 17). That fit took its process pairs from the detector
+sweep's full corners at 27 C and 3.3 V rather than from the order bench, and took no account of
+the count's spread under mismatch (doc/failures.rst). In the twenty samples of the other two
+draws, a count left the range of the first draw towards its neighbouring corner once: in one PMOS
+sample of the seed 1 draw fs counts 13, where the first draw's lowest is 14. sf counts 11 in that
+sample, and the PMOS table steps at 12 and 13, so the pair stays apart. The other counts outside
+the first draw's ranges (ss 17 and sf 15 on the NMOS side) lie away from their neighbours.

@@ -5,7 +5,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 array set opt [list -counts $root/doc/core_counts.csv -rates $root/doc/driver_sweep.csv \
-    -order "" -write 0]
+    -order $root/doc/order_counts.csv -write 0]
 array set opt $argv
 
 set low_rate 1.0
@@ -13,7 +13,7 @@ set high_rate 2.0
 set last_count 48
 set codes {0 1 2 3 4 5 6 7}
 
-# pairs that must take distinct codes: {side weaker stronger}, at 27 C and 3.3 V
+# pairs that must take distinct codes in every run of the order bench: {side weaker stronger}
 set orders {{n ss tt} {n tt ff} {p ss tt} {p tt ff} {n sf fs} {p fs sf}}
 
 proc read_csv {path} {
@@ -85,20 +85,14 @@ foreach row [read_csv $opt(-counts)] {
     }
 }
 
-# counts of the order pairs: from -order if given, else from the 27 C and 3.3 V rows
-foreach order $orders {
-    lassign $order side weaker stronger
-    foreach process [list $weaker $stronger] {
-        if {[info exists at($process/27/3.3,$side)]} {
-            set order_count($process,$side) $at($process/27/3.3,$side)
-        }
-    }
-}
-if {$opt(-order) ne ""} {
-    foreach row [read_csv $opt(-order)] {
-        foreach side {n p} {
-            set order_count([dict get $row process],$side) [whole_count [dict get $row count_$side]]
-        }
+# counts of the order pairs, from the order bench at tt (doc/order_counts.csv, written by
+# scripts/mismatch.tcl): the nominal run and every mismatch sample, each a set of pairs of its own
+set samples {}
+foreach row [read_csv $opt(-order)] {
+    set sample [expr {[dict exists $row sample] ? [dict get $row sample] : "nominal"}]
+    if {$sample ni $samples} { lappend samples $sample }
+    foreach side {n p} {
+        set order_count($sample,[dict get $row process],$side) [whole_count [dict get $row count_$side]]
     }
 }
 
@@ -106,24 +100,32 @@ if {$opt(-order) ne ""} {
 # to count, with code at count. pending lists the order pairs opened below count whose code has
 # not stepped yet; a pair closes at the weaker corner's count and must have stepped by then.
 proc fit_side {side} {
-    global members rate codes last_count orders order_count
-    set opens {}
-    set closes {}
+    global members rate codes last_count orders order_count samples
+    # each pair must step above the stronger corner's highest count in any run and at or below
+    # the weaker corner's lowest, so a count that mismatch moves within the runs' spread, on
+    # either corner and in either direction, keeps the pair apart
+    set pairs {}
     foreach order $orders {
         lassign $order order_side weaker stronger
         if {$order_side ne $side} continue
-        foreach process [list $weaker $stronger] {
-            if {![info exists order_count($process,$side)]} {
-                error "no count for $process on side $side"
+        set from 0
+        set to $last_count
+        foreach sample $samples {
+            foreach process [list $weaker $stronger] {
+                if {![info exists order_count($sample,$process,$side)]} {
+                    error "no count for $process on side $side in sample $sample"
+                }
             }
+            set from [expr {max($from, $order_count($sample,$stronger,$side))}]
+            set to [expr {min($to, $order_count($sample,$weaker,$side))}]
         }
-        set from $order_count($stronger,$side)
-        set to $order_count($weaker,$side)
         if {$to <= $from} {
-            error "side $side: $weaker counts $to, $stronger $from, so no table orders them"
+            error "side $side: $weaker counts down to $to and $stronger up to $from over the runs, so no table orders them"
         }
-        lappend opens $from [list $from $to]
+        lappend pairs [list $from $to]
     }
+    set opens {}
+    foreach pair [lsort -unique $pairs] { lappend opens [lindex $pair 0] $pair }
 
     # states: code and pending pairs -> {worst margin, sum of squared offsets, path of codes}
     set states [dict create [list -1 {}] [list 1e9 0.0 {}]]
@@ -193,9 +195,11 @@ proc thresholds {path} {
 foreach side {n p} {
     set counts {}
     foreach process {ss tt ff sf fs} {
-        if {[info exists order_count($process,$side)]} { lappend counts "$process $order_count($process,$side)" }
+        set seen {}
+        foreach sample $samples { lappend seen $order_count($sample,$process,$side) }
+        lappend counts "$process [tcl::mathfunc::min {*}$seen] to [tcl::mathfunc::max {*}$seen]"
     }
-    puts "$side counts at 27 C: [join $counts {, }]"
+    puts "$side counts of the order bench over [llength $samples] runs: [join $counts {, }]"
     lassign [fit_side $side] worst path
     set steps($side) [thresholds $path]
     puts [format "%s worst margin %.1f %%, thresholds %s" $side [expr {(exp($worst) - 1) * 100}] $steps($side)]

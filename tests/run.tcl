@@ -145,5 +145,32 @@ check "share_count: smallest gap, low last" {[share_count::smallest {a 1.9 b 0.8
 check "share_count: garbled gap fails" {[catch {share_count::smallest {a 1.9 b x}}]}
 file delete -force $work
 
+# the encoder tables in the logic are the fit's output on the committed counts and rates
+lassign [run_script $root/scripts/encoder_fit.tcl] status output
+set channel [open $root/rtl/espel_ctrl.sv]
+set rtl [read $channel]
+close $channel
+foreach {side name} {n NCODE_STEPS p PCODE_STEPS} {
+    set fitted ""
+    regexp -line "^$side worst margin \\S+ %, thresholds (\[0-9 \]+)\$" $output -> fitted
+    set written ""
+    if {[regexp -line "$name = .(\[^;\]*).;" $rtl -> list]} {
+        set written [string trim [string map {, "" 6'd ""} $list]]
+    }
+    check "encoder_fit: $name matches the fit" {$status == 0 && $fitted ne "" && $fitted eq $written}
+}
+# a pair that no table can order stops the fit
+set work_fit [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] espel_fit_[pid]]
+file mkdir $work_fit
+set channel [open $work_fit/order.csv w]
+puts $channel "sample,process,count_n,shares_n,count_p,shares_p"
+foreach {process n p} {tt 12 12 ss 12 16 ff 10 10 sf 14 11 fs 11 14} {
+    puts $channel "nominal,$process,$n,$n.0,$p,$p.0"
+}
+close $channel
+lassign [run_script $root/scripts/encoder_fit.tcl -order $work_fit/order.csv] status output
+check "encoder_fit: ss and tt on one count fails" {$status != 0 && [string match "*no table orders them*" $output]}
+file delete -force $work_fit
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
