@@ -33,7 +33,7 @@ cready ready 0 5f
 set num_threads=1
 save i(vvdd) i(vvddio) v(ready) v(pd)
 * READY rises about 0.75 us after PD falls at tt; the run stops 0.65 us after that
-tran 0.2n 2.4u
+tran 1n 2.4u
 meas tran t_pd when v(pd)=0.6 fall=1 td=0.9u
 meas tran t_ready when v(ready)=0.6 rise=1 td=1.0u
 meas tran ivdd avg i(vvdd) from=$&t_pd to=$&t_ready

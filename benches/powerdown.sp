@@ -33,7 +33,7 @@ cready ready 0 5f
 set num_threads=1
 save i(vvdd) i(vvddio)
 * ten clock periods, from 0.4 us after the reset pulse
-tran 0.2n 1.5u
+tran 1n 1.5u
 meas tran ivdd avg i(vvdd) from=1.0u to=1.5u
 meas tran ivddio avg i(vvddio) from=1.0u to=1.5u
 let vdd_ua = -ivdd * 1e6
