@@ -9,6 +9,9 @@ all: logic layout benches/prbs7.inc
 include mk/logic.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/flow.mk
+include mk/model.mk
+include mk/plots.mk
 
 benches/prbs7.inc: scripts/prbs7.tcl
 	tclsh scripts/prbs7.tcl $@

@@ -157,3 +157,40 @@ corner's lowest. The NMOS table now steps at 15 and the PMOS table at 15 in plac
 predicted worst margins are 19.5 (NMOS) and 16.3 (PMOS) percent, and two further draws of ten samples that
 the fit does not read give no violation. Runs: order bench at tt, extracted core, three draws of
 mismatch samples.
+
+Model counts away from the core's
+---------------------------------
+
+With the accumulator recursion towards the DC value of VS alone, the model counted 13 and 15
+shares at tt (27 C, 3.3 V) where the extracted core latched 12 and 13, and the same equation on
+the committed sweeps (VS from the detector sweep, ratio, V0 and trip from the extracted core
+counts) missed the core's count at 87 of 90 sweep conditions. Cause: the switches' charge and the
+comparator's kickback move Ca at every share, and on the drawn core the two sampling capacitors
+take different steps (12.5 and 9.1 mV at the start of a wake-up at tt). Fix: each share moves Ca
+towards a level of its own capacitor, VS plus an offset fitted to the core run's levels (82 and
+-17 mV on the NMOS side at tt). The recursion then stays within 1 mV of the core's levels up to
+the count at tt, ss and ff. Run: model bench at tt, extracted core, which prints the count
+without offsets beside the model's.
+
+Detector operating point at ss
+------------------------------
+
+The model bench's DC run of espel_core gave no value at ss (-40 C, VDD 1.08 V): every node of the
+operating point was nan. Cause: as in the startup bench, ngspice finds no operating point for the
+comparators' latches with both supplies at full value. Fix: the run ramps VDDIO and VDD and reads
+VS and VTH 300 ns after VDD is up. Run: model bench at ss, extracted core.
+
+Whole circuit and core run apart on one count
+---------------------------------------------
+
+At tt (27 C, 3.3 V) the first model bench read edge_error_pct 12.0 against the limit of 10: the
+core run latched an NMOS count of 12 (Ncode 2) and the whole circuit 13 (Ncode 3), so the model
+took the falling rate of code 2 (1.372 V/ns) against the transistors' 1.559 V/ns. Cause: the
+accumulator levels of the two runs agree within 0.1 mV, and the level after share 12 lies 0.8 mV
+above VTH, so the comparator's decision there turned on the run's time step (0.5 ns in the whole
+circuit, 0.2 ns in the core run). Giving the core run the top level's wiring estimates did not
+change it. Fix: the whole circuit runs with the core run's 0.2 ns step, and both then latch 12
+(edge_error_pct 0.45). Note that the NMOS count at tt sits on a tie, so the tt codes can differ
+between benches that take different steps. Runs: model bench at tt, extracted core, time step 0.5
+ns and then 0.2 ns.
+

@@ -40,7 +40,7 @@ module espel_ctrl (
   logic [1:0] sync;
   logic [4:0] step;
   logic       ndone, pdone;
-  logic       gate_latch;
+  logic       gate_open;
   logic       active;
   logic       nodd, podd;
   logic [5:0] ncount_plus_one, pcount_plus_one;
@@ -55,18 +55,20 @@ module espel_ctrl (
   endfunction
 
   // clock gate
-  // The latch is cleared rather than clocked while pd is high, so CLK toggles no node inside it
-  // during power-down. A pd rise can therefore cut a gclk high phase short, while every
-  // flip-flop is being cleared anyway.
+  // CLK drives this and2 cell alone, so no buffer on the free-running clock toggles through
+  // power-down, and with gate_open low no node inside it switches either. gate_open is held by a
+  // latch open while gclk is low, so the gate closes after the high half in which READY rises.
+  // A wake-up while CLK is high opens the gate at once and shortens the first high phase. Only the
+  // synchroniser's first stage changes on that edge, and the second resolves it.
   assign active = ~pd & resetb;
 
   always_latch
     if (!active)
-      gate_latch <= 1'b0;
-    else if (!clk)
-      gate_latch <= ~ready;
+      gate_open <= 1'b0;
+    else if (!gclk)
+      gate_open <= ~ready;
 
-  assign gclk = clk & gate_latch;
+  (* keep *) sg13g2_and2_1 clock_gate (.A(clk), .B(gate_open), .X(gclk));
 
   // wake-up synchroniser
   always_ff @(posedge gclk or negedge active)
@@ -142,3 +144,16 @@ module espel_ctrl (
   assign clr    = hold;
 
 endmodule
+
+`ifndef SYNTHESIS
+// behavioural view of the kit's and2 cell for Icarus; Yosys and the flow place the kit's cell
+module sg13g2_and2_1 (
+  input  logic A,
+  input  logic B,
+  output logic X
+);
+
+  assign X = A & B;
+
+endmodule
+`endif

@@ -30,5 +30,9 @@ yosys insbuf -buf sg13g2_buf_1 A X
 yosys opt_clean -purge
 yosys check -assert
 
+# clk loads the instantiated clock gate alone
+yosys select -assert-count 1 c:clock_gate
+yosys select -assert-count 1 w:clk %co c:* %i
+
 yosys tee -o [file join $root build synth espel_ctrl.stat] stat -liberty $liberty
 yosys write_verilog -noattr -noexpr -nohex -nodec $output

@@ -172,5 +172,186 @@ lassign [run_script $root/scripts/encoder_fit.tcl -order $work_fit/order.csv] st
 check "encoder_fit: ss and tt on one count fails" {$status != 0 && [string match "*no table orders them*" $output]}
 file delete -force $work_fit
 
+# datasheet plots: counts from a stack output, sensitivities, csv reading and the eye fold
+source $root/scripts/vth_shift.tcl
+source $root/scripts/plot_eye.tcl
+check "vth_shift: count of a known recursion" {[predicted_count 0.8 0.43 0.9697 0.5465] == 13}
+check "vth_shift: fractional count of a known recursion" {abs([predicted_shares 0.8 0.43 0.9697 0.5465] - 12.290) < 0.002}
+check "vth_shift: a higher stack output counts fewer shares" {[predicted_shares 0.81 0.43 0.9697 0.5465] < [predicted_shares 0.8 0.43 0.9697 0.5465]}
+check "vth_shift: two-unit steps halve the count" {abs(2.0 * [predicted_shares 0.8 0.43 [expr {0.9697 ** 2}] 0.5465] - [predicted_shares 0.8 0.43 0.9697 0.5465]) < 1e-9}
+check "vth_shift: output below the trip fails" {[catch {predicted_count 0.54 0.43 0.9697 0.5465}]}
+check "vth_shift: ratio above one fails" {[catch {predicted_shares 0.8 0.43 1.03 0.5465}]}
+check "vth_shift: garbled constant fails" {[catch {predicted_count 0.8 x 0.9697 0.5465}]}
+check "vth_shift: rising slope" {abs([least_squares_slope {0 10 20} {1 3 5}] - 0.2) < 1e-12}
+check "vth_shift: falling slope" {abs([least_squares_slope {20 10 0} {1 3 5}] + 0.2) < 1e-12}
+check "vth_shift: one point fails" {[catch {least_squares_slope {0} {1}}]}
+
+set channel [open $cases/vth_shift_log.txt]
+set points [read_shift_lines [read $channel]]
+close $channel
+check "vth_shift: every shift read" {[dict size $points] == 11 && [lindex [dict get $points -20] 0] == 0.812}
+foreach case {vth_shift_nan.txt vth_shift_missing.txt} {
+    set channel [open $cases/$case]
+    set text [read $channel]
+    close $channel
+    check "vth_shift: $case fails" {[catch {read_shift_lines $text}]}
+}
+
+set counts [plot::read_csv $cases/counts_known.csv]
+check "plot: tt constants" {[tt_constants $counts n] eq {0.4300 0.96970 0.5465}}
+set shift_rows {}
+dict for {shift values} $points {
+    lappend shift_rows [dict create shift_mv $shift \
+        shares_n [predicted_shares [lindex $values 0] 0.43 0.9697 0.5465] \
+        shares_p [predicted_shares [lindex $values 1] 0.43 0.9697 0.5465]]
+}
+set result [sensitivities $shift_rows $counts]
+check "vth_shift: threshold sensitivity, nmos" {abs([dict get $result vth n] - 0.2440) < 0.001}
+check "vth_shift: threshold sensitivity, pmos" {abs([dict get $result vth p] - 0.2171) < 0.001}
+check "vth_shift: temperature sensitivity" {abs([dict get $result temperature n] - 0.3) < 1e-9 && abs([dict get $result temperature p] - 0.2) < 1e-9}
+check "vth_shift: vddio sensitivity" {abs([dict get $result vddio n] + 1.0) < 1e-9 && abs([dict get $result vddio p] + 1.05) < 1e-9}
+check "plot: garbled csv fails" {[catch {plot::read_csv $cases/counts_garbled.csv}]}
+check "plot: unlabelled csv fails" {[catch {plot::read_csv $cases/counts_unlabelled.csv}]}
+check "plot: missing csv fails" {[catch {plot::read_csv $cases/no_such.csv}]}
+check "plot: missing tt row fails" {[catch {tt_constants [plot::read_csv $cases/counts_no_tt.csv] n}]}
+check "plot: missing column fails" {[catch {plot::number [dict create a 1] b}]}
+check "plot: garbled number fails" {[catch {plot::number [dict create a nan] a}]}
+
+# crossings at 0 and 1 unit intervals, a break where the window wraps
+set folded [fold {0 5e-9 10e-9 17e-9 20e-9} {0 1 2 3 4} 1e8 0 0]
+check "plot_eye: fold" {[string map {\n |} [string trim $folded]] eq "0.0000 0.0000|0.5000 1.0000|1.0000 2.0000||-0.3000 3.0000|0.0000 4.0000"}
+check "plot_eye: first one bit moves the phase" {[lindex [split [fold {0} {1} 1e8 0 6] \n] 0] eq "0.0000 1.0000"}
+check "plot_eye: no sample inside the sequence fails" {[catch {fold {0 1e-9} {0 0} 1e8 1e-3 0}]}
+
+# model bench: block-bench logs, the core's accumulator, and the model on known parameters
+source $root/scripts/model_bench.tcl
+set work_model [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] espel_model_[pid]]
+file mkdir $work_model
+
+check "model_bench: spice value" {[spice_value 2.1n] == 2.1e-9 && [spice_value 3meg] == 3e6 && [spice_value 0.5] == 0.5}
+check "model_bench: garbled spice value fails" {[catch {spice_value 2.1x}]}
+check "model_bench: driver deck's dout edges" {[driver_timing [slurp $root/benches/driver.sp]] eq {2.05e-9 2.005e-8}}
+check "model_bench: driver deck without its dout source fails" {[catch {driver_timing "vdout dout_s 0 1.2"}]}
+check "model_bench: median" {[median {3 1 2}] == 2 && [median {4 1 3 2}] == 2.5}
+check "model_bench: edge error" {abs([edge_error {rise_vns 1.5 fall_vns 1.4} {rise_vns 1.52 fall_vns 1.34}] - 100.0 * 0.06 / 1.34) < 1e-9}
+check "model_bench: plain count" {[plain_count 0.8 0.43 0.9697 0.5465] == 13}
+check "model_bench: logic sources from mk/logic.mk" {[lsearch [logic_sources] */rtl/espel_ctrl.sv] >= 0}
+
+set timing [driver_timing [slurp $root/benches/driver.sp]]
+set driver_case [driver_figures [slurp $cases/model_driver.log] $timing]
+check "model_bench: driver rates" {abs([dict get $driver_case rise_vns] - 1.5513545362) < 1e-9 && abs([dict get $driver_case fall_vns] - 1.5794511806) < 1e-9}
+check "model_bench: driver delays" {abs([dict get $driver_case rise_ns] - 2.29399) < 1e-6 && abs([dict get $driver_case fall_ns] - 2.065909999999998) < 1e-6}
+foreach case {model_driver_nan.log model_driver_missing.log} {
+    check "model_bench: $case fails" {[catch {driver_figures [slurp $cases/$case] $timing}]}
+}
+
+set whole [run_figures [slurp $cases/model_whole.log]]
+check "model_bench: whole-circuit figures" {[dict get $whole count_n] == 12 && [dict get $whole pcode] == 3 && [dict get $whole fall_vns] == 1.3654136583e+00}
+check "model_bench: whole-circuit log without an edge fails" {[catch {run_figures [slurp $cases/model_whole_missing.log]}]}
+check "model_bench: code out of range fails" {[catch {run_figures [string map {"ncode = 2" "ncode = 9"} [slurp $cases/model_whole.log]]}]}
+
+# accumulator of a known recursion: each sampling capacitor leads to its own level, share k lands
+# 2 ns into its half period (75 + 25 k ns), and its strobe is high for 4 ns from 100 + 25 k ns
+proc write_core_case {path start vs offsets ratio shares} {
+    set levels [list $start]
+    for {set k 0} {$k < $shares} {incr k} {
+        set target [expr {$vs + [lindex $offsets [expr {$k % 2}]]}]
+        lappend levels [expr {$target - ($target - [lindex $levels end]) * $ratio}]
+    }
+    set channel [open $path w]
+    for {set index 0} {$index <= 12000} {incr index} {
+        set time [expr {$index * 0.1}]
+        set enable [expr {$time >= 100.0 ? 1.2 : 0.0}]
+        set level [lindex $levels [expr {min($shares, max(0, int(floor(($time - 77.0) / 25.0))))}]]
+        set phase [expr {fmod($time - 100.0, 25.0)}]
+        set strobe [expr {$time >= 125.0 && $time < 100.0 + 25.0 * ($shares + 1) && $phase >= 0 && $phase < 4.0 ? 1.2 : 0.0}]
+        set t [format %.6e [expr {$time * 1e-9}]]
+        puts $channel "$t $enable $t $strobe $t $level $t $level $t 0.55 $t 0.55"
+    }
+    close $channel
+    return [lrange $levels 1 end]
+}
+set levels [write_core_case $work_model/equal.txt 0.43 0.76 {0.02 0.02} 0.969697 30]
+set core_case [core_parameters "counts 12 12" $work_model/equal.txt 0.76 0.76]
+check "model_bench: core ratio" {abs([dict get $core_case ratio_n] - 0.969697) < 1e-5}
+check "model_bench: core start level" {abs([dict get $core_case v0_p] - 0.43) < 1e-9}
+check "model_bench: core capacitor levels" {abs([dict get $core_case offset_a_n] - 0.02) < 1e-4 && abs([dict get $core_case offset_b_p] - 0.02) < 1e-4}
+check "model_bench: core trip between the levels around the count" {abs([dict get $core_case trip_n] - ([lindex $levels 10] + [lindex $levels 11]) / 2.0) < 1e-9}
+set levels [write_core_case $work_model/apart.txt 0.43 0.76 {0.05 -0.02} 0.969697 30]
+set core_case [core_parameters "counts 14 13" $work_model/apart.txt 0.76 0.76]
+check "model_bench: core levels apart, recursion within a quarter step" {[dict get $core_case fit_mv_n] < 0.25 * [dict get $core_case step_mv_n] && [dict get $core_case fit_mv_p] < 0.25 * [dict get $core_case step_mv_p]}
+check "model_bench: core run without counts fails" {[catch {core_parameters "codes 2 3 1e-6" $work_model/equal.txt 0.76 0.76}]}
+check "model_bench: count of one share fails" {[catch {core_parameters "counts 1 12" $work_model/equal.txt 0.76 0.76}]}
+check "model_bench: count past the strobes fails" {[catch {core_parameters "counts 31 12" $work_model/equal.txt 0.76 0.76}]}
+
+# the model on known parameters: equal capacitor levels, so the count is the plain recursion's,
+# and the code is the RTL table's for that count
+set known [dict create vddio 3.3 vref 0.55 {*}$timeline]
+foreach side {n p} vs {0.76 0.70} {
+    dict set known vs_$side $vs
+    dict set known ratio_$side 0.969697
+    dict set known v0_$side 0.43
+    dict set known trip_$side 0.545
+    dict set known offset_a_$side 0.01
+    dict set known offset_b_$side 0.01
+}
+for {set code 0} {$code < 8} {incr code} {
+    dict set known rise_vns_$code [expr {0.9 + 0.2 * $code}]
+    dict set known fall_vns_$code [expr {0.95 + 0.2 * $code}]
+    dict set known rise_ns_$code 4.0
+    dict set known fall_ns_$code 4.5
+}
+set image [compile_model $work_model/model]
+set result [run_figures [run_model $image $work_model/model $known]]
+set rtl [slurp $root/rtl/espel_ctrl.sv]
+foreach side {n p} vs {0.76 0.70} name {NCODE_STEPS PCODE_STEPS} {
+    set expected [plain_count [expr {$vs + 0.01}] 0.43 0.969697 0.545]
+    regexp "$name = .(\[^;\]*).;" $rtl -> steps
+    set code 0
+    foreach step [string map {, "" 6'd ""} $steps] {
+        if {$expected + 1 > $step} { incr code }
+    }
+    check "model: count on side $side" {[dict get $result count_$side] == $expected}
+    check "model: code on side $side" {[dict get $result ${side}code] == $code}
+}
+check "model: rising rate of its code" {abs([dict get $result rise_vns] - (0.9 + 0.2 * [dict get $result pcode])) < 0.002}
+check "model: falling rate of its code" {abs([dict get $result fall_vns] - (0.95 + 0.2 * [dict get $result ncode])) < 0.002}
+check "model: a missing parameter fails" {[catch {run_model $image $work_model/model [dict remove $known trip_p]}]}
+file delete -force $work_model
+
+# flow report and the wire load of the routed netlist
+foreach {case setup hold violations} {flow_report.rpt 21.5 -0.04 3 flow_report_clk.rpt 18.25 0.5 1} {
+    lassign [run_script $root/scripts/flow_figures.tcl $cases/$case] status output
+    check "flow_figures $case" {$status == 0 && [figure $output setup_slack_ns] == $setup
+        && [figure $output hold_slack_ns] == $hold && [figure $output violations] == $violations}
+}
+foreach case {flow_report_garbled.rpt flow_report_no_fast.rpt no_such_file.rpt} {
+    lassign [run_script $root/scripts/flow_figures.tcl $cases/$case] status output
+    check "flow_figures refuses $case" {$status != 0 && ![string match "*violations =*" $output]}
+}
+set work_flow [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] espel_flow_[pid]]
+file mkdir $work_flow
+set channel [open $work_flow/newer.v w]; puts $channel "module espel_ctrl; endmodule"; close $channel
+file mtime $work_flow/newer.v [expr {[file mtime $cases/flow_report.rpt] + 10}]
+lassign [run_script $root/scripts/flow_figures.tcl $cases/flow_report.rpt $work_flow/newer.v] status output
+check "flow_figures refuses a report older than its netlist" {$status != 0 && ![string match "*violations =*" $output]}
+
+lassign [run_script $root/scripts/gates2spice.tcl -spef $cases/flow_wire.spef -wire clk \
+    $cases/flow_netlist.v $work_flow/wire.spice] status output
+set spice ""
+if {$status == 0} {
+    set channel [open $work_flow/wire.spice]
+    set spice [read $channel]
+    close $channel
+}
+check "gates2spice: clk wire load from the SPEF total" {[string match "*\ncwire_clk clk VSS 1.25e-15\n*" $spice]}
+check "gates2spice: fill cell without devices" {[string match "*\nxFILLER_0_0 VDD VSS sg13g2_fill_2\n*" $spice]}
+foreach {label spef net} {garbled flow_wire_garbled.spef clk net_missing flow_wire.spef gclk file_missing no_such.spef clk} {
+    lassign [run_script $root/scripts/gates2spice.tcl -spef $cases/$spef -wire $net \
+        $cases/flow_netlist.v $work_flow/$label.spice] status output
+    check "gates2spice refuses a wire load, $label" {$status != 0 && ![file exists $work_flow/$label.spice]}
+}
+file delete -force $work_flow
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,0 +1,19 @@
+# the timed real-number model: its image, its bench at one corner, and the grid outside CI
+
+MODEL_SOURCES := model/espel_model.sv model/tb_espel_model.sv
+MODEL_CORNER ?= tt
+
+.PHONY: model model-bench model-grid
+model: build/model/espel_model.vvp
+
+build/model/espel_model.vvp: $(MODEL_SOURCES) $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s tb_espel_model -o $@ $^
+
+# the model against the transistors at one corner, as row model_agreement runs it
+model-bench: all
+	signoff sim signoff/espel.toml model --corner $(MODEL_CORNER) --out build/model/$(MODEL_CORNER)
+
+# outside CI: the model over temperature and VDDIO at every process, from the committed sweeps
+model-grid:
+	tclsh scripts/model_grid.tcl
