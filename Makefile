@@ -1,6 +1,7 @@
 SHELL := /bin/bash
 export TMPDIR ?= /tmp
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 
 .PHONY: all typical test own-tests signoff sweep-detector sweep-driver mismatch core-counts clean
 
