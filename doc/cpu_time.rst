@@ -50,6 +50,14 @@ figures were taken on the schematic of the first release and were not timed agai
      - 2.4 us, five processes
      - about 1 min a process
      - 1
+   * - model, block benches, core run, short whole-circuit deck and Icarus
+     - 2.4 us of core, eight driver runs, one wake-up and two edges
+     - 2 min 43 s at tt, 3 min 10 s at ss, 2 min 40 s at ff
+     - 5
+   * - flow, reads the report of make flow
+     - OpenROAD flow in make all, about 1 min on one core
+     - under 1 s
+     - 1
    * - logic, reset
      - RTL in Icarus
      - under 1 s
@@ -64,11 +72,15 @@ first release. No row was dropped.
 Sign-off run
 ------------
 
-CI in a clean clone of commit 68e38e6 took 2158 s of wall time on 8 cores: 61 s for
-signoff/core.toml (DRC, LVS, extraction, three startup runs and two planted faults) and 2087 s for
-signoff/espel.toml, against an aim of 30 minutes. The longest single run was the powerdown bench at
-ss (-40 C, 1.08 V), which ran from about 19 to 36 minutes into the espel.toml run, slowed by the
-power-up of the transistor-level logic and the extracted core at the cold corner. The detection
-bench started 20 minutes into the run and took about 12 minutes. A second clean-clone run, of
-commit a7c0aec (documents and pending list only), took 1948 s with the machine otherwise idle. The
-aim is therefore missed by 3 to 6 minutes, and the miss is on the pending list (ci_wall_time).
+signoff starts the benches in the order of the specification's rows, whatever their order in
+signoff/espel.toml: the top bench first, then prbs, powerdown, detection, order, startup and offset.
+In a clean clone of commit 3cd4a05 CI took 1981 s of wall time on 8 cores (64 s for
+signoff/core.toml, 1908 s for signoff/espel.toml). The powerdown bench at ss (-40 C, 1.08 V) started
+17 minutes into the espel.toml run and ran 868 s, the last 5 minutes alone. Its deck and the
+detection deck then took a step limit of 1 ns in place of 0.2 ns. On the powerdown deck at ff,
+105 C the average moved from 2.2911 to 2.2912 uA (routed logic netlist, signoff sim, plain ngspice
+on the same deck) and the run took 55 s; at ss the run took 283 s in place of 911 s, and the
+average, 7 to 9 nA, moved by 2.5 nA. On the detection deck at tt the average moved from 157.17 to
+156.85 uA and the run took 235 s in place of 514 s. A clean clone of commit 33dd62d, with these
+changes and with the model and flow benches added, took 1633 s of CI wall time on 8 cores (54 s
+for signoff/core.toml, 1522 s for signoff/espel.toml), within 30 minutes.

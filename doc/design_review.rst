@@ -93,7 +93,9 @@ to R14. The last column names the test or run that covers the case in this relea
        (clock-tree, port and hold buffers).
      - degrading
      - The powerdown bench must run on the routed netlist once the flow exists.
-     - Not built yet: the OpenROAD flow is pending, and so is this case.
+     - Open: the routed netlist (make flow) gave 2.291 uA at ff, 105 C in signoff sim powerdown,
+       over the 2 uA limit, so the bench still runs the synthesised netlist and the miss is on
+       the pending list (doc/flow.rst).
    * - S4
      - Encoder tables fitted to schematic counts can put a boundary where the extracted core
        counts one less, which moves the edge rate out of its window unseen.
@@ -117,7 +119,10 @@ to R14. The last column names the test or run that covers the case in this relea
        free-running clock, which toggles through power-down.
      - blocking
      - The clock gate is one instantiated cell and the tree is built on the gated net.
-     - Not built yet: the OpenROAD flow is pending, and so is this case.
+     - The clock gate is one sg13g2_and2_1 (the kit's integrated clock gate toggles inside
+       through power-down), the synthesis script and the flow bench fail if any other cell loads
+       CLK, and rows flow_setup_slack, flow_hold_slack and flow_violations. The routed netlist's
+       power-down miss is under S3.
    * - R12
      - ss, tt and ff at 27 C lay 0.9 and 0.6 count apart, so their order rested on where an
        integer fell.
@@ -134,8 +139,8 @@ to R14. The last column names the test or run that covers the case in this relea
      - degrading
      - The tables are fitted to counts from a transient of the core that reads the accumulator
        at each strobe (scripts/core_counts.tcl), which also gives the step ratio, V0 and VTH.
-     - doc/core_counts.csv and the edge-rate rows; the model's use of these figures is not built
-       yet.
+     - doc/core_counts.csv and the edge-rate rows; the model bench takes the step ratio, V0 and
+       trip from the same core run at each corner, and row model_agreement (doc/model.rst).
    * - R14
      - The benches did not fit 30 minutes of CI on 8 cores once the core is extracted.
      - degrading

@@ -194,3 +194,24 @@ change it. Fix: the whole circuit runs with the core run's 0.2 ns step, and both
 between benches that take different steps. Runs: model bench at tt, extracted core, time step 0.5
 ns and then 0.2 ns.
 
+
+Integrated clock gate switching through power-down
+--------------------------------------------------
+
+With the kit's integrated clock gate (sg13g2_lgcp_1) as the one cell on CLK, the logic alone at
+ff, 105 C with PD high drew 305 nA more than the synthesised netlist before it. Cause: the cell's
+two internal inverters on CLK switch on every clock edge whatever its enable, 345 nA at 20 MHz.
+Fix: the gate is one sg13g2_and2_1 whose enable comes from a latch open while the gated clock is
+low, so a running CLK moves only one input of one gate (1.8 nA). Runs: the synthesised logic
+alone in ngspice, ff, 105 C, PD high.
+
+Power-down over the limit on the routed netlist
+-----------------------------------------------
+
+The powerdown bench on the routed netlist gave 2.291 uA at ff, 105 C against 2 uA. Cause: the
+flow added eight clock-tree buffers, five fanout buffers and three inverters, because the Liberty
+limit of eight loads a net binds the tree of 22 sinks and the nets active and the count bits, and
+the routed logic leaks 1.956 uA at DC against 1.575 uA synthesised. Not fixed yet: the logic must
+need fewer and smaller cells, which no flow setting gives. The bench keeps the synthesised netlist
+and the miss is on the pending list. Runs: signoff sim powerdown at ff on the routed netlist, the
+routed logic alone at DC.

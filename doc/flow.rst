@@ -1,0 +1,74 @@
+Logic flow
+==========
+
+espel_ctrl is placed and routed by the stock OpenROAD flow for sg13g2_stdcell. ``make flow``
+(part of ``make all``) runs scripts/flow.tcl, which runs the flow with flow/config.mk on the
+project's own synthesised netlist (build/synth/espel_ctrl.v) and writes the routed netlist, its
+SPEF and a report into build/flow. scripts/gates2spice.tcl then turns the routed Verilog into a
+transistor netlist, every added cell included, with the extracted capacitance of net clk as one
+capacitor to ground. The flow bench of signoff/espel.toml reads the report of that run
+(scripts/flow_figures.tcl) and does not run the flow again.
+
+Clock gate
+----------
+
+CLK drives exactly one cell, the instance clock_gate (sg13g2_and2_1), whose second input comes
+from a latch that is open while the gated clock is low. The synthesis script and the flow bench
+both fail if any other cell loads CLK. The kit's integrated clock gate (sg13g2_lgcp_1) was not
+used because its internal clock inverters switch all through power-down: with the logic alone at
+ff, 105 C and PD high, the running clock cost 345 nA with it and 1.8 nA with the and2 cell. A
+wake-up while CLK is high opens the gate at once and shortens the first gated high phase, which
+only the synchroniser's first stage sees.
+
+Settings
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - Clock
+     - 20 MHz on CLK, tree built on gclk only (buf_1 and buf_2, at most 8 sinks a leaf)
+   * - Corners
+     - slow and fast, each with a 5 percent derate (late 1.05, early 0.95)
+   * - Ports
+     - not buffered (espel.spice buffers every output), port nets and the gate don't-touch
+   * - Floorplan
+     - die 140 by 140 um, core 100 by 100 um, placement density 0.65
+   * - Fill
+     - sg13g2_fill cells only, placed before detailed routing
+
+Results
+-------
+
+From ``make flow`` and ``signoff sim signoff/espel.toml flow`` on 23 December 2026 (the tree of
+buf_2 cells):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+   * - Setup slack
+     - 9.465 ns
+     - 9.799 ns
+   * - Hold slack
+     - 0.299 ns
+     - 0.125 ns
+
+There are no violations (setup, hold, slew, capacitance, fanout, routing DRC and antenna). The flow
+turns 120 synthesised cells into 727, of which 589 are fill cells. CLK carries 5.2 fF of wiring.
+
+Power-down on the routed netlist
+--------------------------------
+
+With the routed netlist in place of the synthesised one, the powerdown bench gave 2.291 uA at ff,
+105 C (``signoff sim signoff/espel.toml powerdown --corner ff``, an earlier routed netlist whose
+tree used buf_4 cells), against the specification's 2 uA. The routed logic alone leaks 1.956 uA
+at DC against 1.575 uA for the synthesised netlist. Most of the difference is the clock tree and
+five fanout buffers that the Liberty limit of eight loads a net requires (on active and the count
+bits), each leaking about 12 nA at ff and 105 C. The powerdown bench therefore still runs the
+synthesised netlist, and the routed figure stays on the pending list until the logic needs fewer
+and smaller cells. The routed netlist with the buf_2 tree has not been run in the powerdown bench.

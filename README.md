@@ -27,7 +27,9 @@ netlist. Two one-unit sampling capacitors share with the accumulator in turn, tw
 period, and the comparator's threshold rises with VDDIO (0.06 VDDIO + 0.64 VREF) so that the count
 weighs supply and device strength as the output stage does. The logic runs as RTL under ngspice's
 d_cosim with Icarus in the whole-circuit benches, and as its synthesised sg13g2 netlist in
-transistors in the current benches.
+transistors in the current benches. CLK drives one sg13g2_and2_1 clock gate and nothing else, and
+the logic is placed and routed by the stock OpenROAD flow (doc/flow.rst). model/espel_model.sv is
+a timed real-number model of the whole macro around the logic's own RTL (doc/model.rst).
 
 ## Pins
 
@@ -46,7 +48,7 @@ transistors in the current benches.
 ## Results
 
 The figures come from `signoff run` on signoff/core.toml and signoff/espel.toml in a clean clone of
-commit 68e38e6 (CI wall time 2158 s, "33 passed, 0 failed"). Every bench simulates the extracted
+commit 33dd62d (CI wall time 1633 s, "104 passed, 0 failed", SIGNOFF PASS on both). Every bench simulates the extracted
 espel_core and the extracted espel_comp, with the level shifters, pre-driver and output stage as
 schematics with estimated wire loads, so each figure below that involves the core is labelled
 extracted. Rows at every corner also run at -40 and 105 C and at VDDIO 3.0 and 3.6 V.
@@ -57,35 +59,42 @@ extracted. Rows at every corner also run at -40 and 105 C and at VDDIO 3.0 and 3
 | function (faults) | at most 0 | 0 | | every corner | 0 | extracted | met |
 | edge_rate | 1.0 to 2.0 | 1.188 | V/ns | fs, 105 C, 3.6 V | 1.188 to 1.664 | extracted | met, 18.8 % margin |
 | edge_rate_tight (stretch) | 1.2 to 1.8 | 1.188 | V/ns | fs, 105 C, 3.6 V | 1.188 to 1.664 | extracted | missed, 1 of 20 outside |
-| ready_time | at most 2.0 | 1.051 | us | ss, 105 C, 3.0 V | 0.651 to 1.051 | extracted | met |
-| accumulator_low | at least 0.4 | 0.417 | V | ss, -40 C, 3.0 V | 0.417 to 0.432 | extracted | met |
+| ready_time | at most 2.0 | 1.001 | us | ss, 105 C, 3.0 V | | extracted | met |
+| accumulator_low | at least 0.4 | 0.416 | V | ss, -40 C, 3.0 V | | extracted | met |
 | accumulator_high | at most 0.9 | 0.614 | V | sf, 105 C, 3.6 V | 0.552 to 0.614 | extracted | met |
 | prbs7_100 | at least 90 | 100 | % | every corner | 100 | extracted | met |
 | prbs7_150 (stretch) | at least 90 | 99.95 | % | ff | 99.95 to 99.99 | extracted | met |
-| powerdown_current | at most 2 | 1.960 | uA | ff | 0.007 to 1.960 | extracted | met, 41 nA margin |
-| detection_current | at most 200 | 156.7 | uA | tt | | extracted | met |
+| powerdown_current | at most 2 | 1.911 | uA | ff | | extracted core, synthesised logic | met, 89 nA margin; routed logic 2.291 uA (pending) |
+| detection_current | at most 200 | 168.2 | uA | tt | | extracted | met |
 | codes_ordered | at most 0 | 0 | | five processes at 27 C | | extracted | met |
-| process_gap (own row) | at least 1 | 2.016 | shares | five processes at 27 C | | extracted | met |
+| process_gap (own row) | at least 1 | 2.017 | shares | five processes at 27 C | | extracted | met |
 | detector_startup (core) | at most 100 | 9.80 | ns | ss | 4.19 to 9.80 | extracted | met |
 | stack_headroom (own row) | at least 0 | 315 | mV | ss | 315 to 361 | extracted | met |
 | comparator_offset | sigma at most 5 | 1.93 | mV | tt, 20 seeds | | extracted comparator | met |
 | logic_bench | at most 0 | 0 | | RTL | | RTL | met |
 | logic_reset | at most 0 | 0 | | RTL | | RTL | met |
-| model_agreement | at most 10 | | % | | | | not built yet |
-| flow_setup_slack, flow_hold_slack, flow_violations | | | | | | | not built yet |
+| model_agreement | at most 10 | 0.637 | % | ss | | model against extracted core | met |
+| model_edge_rate (own row) | 1.0 to 2.0 | 1.255 | V/ns | ff | | model | met |
+| flow_setup_slack | at least 0 | 9.465 | ns | slow | | routed logic | met |
+| flow_hold_slack | at least 0 | 0.125 | ns | fast | | routed logic | met |
+| flow_violations | at most 0 | 0 | | | | routed logic | met |
 
 signoff/core.toml also passes DRC (no violation) and LVS (352 devices and 13 ports match) on the
-drawn core, and both of its planted faults are caught. At tt the macro counts 12 shares on the NMOS
-side and 13 on the PMOS side, latches Ncode 2 and Pcode 3, READY rises 0.75 us after PD falls, and
-the edges are 1.52 V/ns rising and 1.34 V/ns falling. Outside CI, 18 mismatch samples at the three
+drawn core, and both of its planted faults are caught. In the model bench at tt (same CI run) the
+whole circuit counts 12 shares on the NMOS side and 13 on the PMOS side, latches Ncode 2 and
+Pcode 3, READY rises 0.70 us after PD falls, and the edges are 1.54 V/ns rising and 1.37 V/ns
+falling. The NMOS level after share 12 lies under 1 mV above the threshold at tt, so a run with a
+coarser time step can latch 13 and Ncode 3 there (doc/model.rst). Outside CI, 18 mismatch samples at the three
 conditions of least margin stay between 1.175 and 1.701 V/ns (doc/mismatch.rst). Every figure that
 is not met, and every part not built yet, is listed in signoff/pending.
 
 ## Use
 
 The project needs the IHP SG13G2 open PDK under PDK_ROOT (default /opt/pdk), ngspice with its
-XSPICE d_cosim, Icarus Verilog, Yosys with its built-in read_slang, Magic 8.3, KLayout, Tcl and make,
-and the sign-off command `signoff`, all of which are installed on the design machines. The last
+XSPICE d_cosim, Icarus Verilog, Yosys with its built-in read_slang, Magic 8.3, KLayout,
+OpenROAD with OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow), Tcl and make, and
+the sign-off command `signoff`, all of which are installed on the design machines. The datasheet's
+plots (`make plots`, outside CI) also need gnuplot (Debian package gnuplot-nox). The last
 line of `signoff` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 miss is on the pending list, signoff/pending, which CI prints.
 
@@ -106,11 +115,14 @@ CORE_NETLIST=build/extracted/espel_core.spice` runs one wake-up of the extracted
 condition (after `signoff extract signoff/core.toml espel_core`), `tclsh scripts/encoder_fit.tcl
 -write 1` fits the encoder tables to those counts, and `make mismatch` and `make crossings` run the
 mismatch samples and the crossings of the specification's ranges. `make layout-png` draws the
-layout pictures.
+layout pictures, `make plots` the datasheet's plots, `make model-bench MODEL_CORNER=ss` runs the
+model against the transistors at one corner, and `make model-grid` runs the model over a dense
+grid of temperature and VDDIO (written, not yet run).
 
 ## Documents
 
-doc/detector.rst gives the detector design, its sweep and the encoder fit, doc/layout.rst the drawn
-core, doc/mismatch.rst and doc/crossings.rst the runs outside CI, doc/design_review.rst the review
+doc/datasheet.rst is the reference manual of the macro (a first draft). doc/detector.rst gives the
+detector design, its sweep and the encoder fit, doc/layout.rst the drawn core, doc/model.rst the
+model, doc/flow.rst the logic's flow, doc/mismatch.rst and doc/crossings.rst the runs outside CI, doc/design_review.rst the review
 of the plan, doc/failures.rst the design failures met and their fixes, and doc/cpu_time.rst the CPU
 time of each bench.
