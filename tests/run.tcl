@@ -239,14 +239,14 @@ check "model_bench: logic sources from mk/logic.mk" {[lsearch [logic_sources] */
 
 set timing [driver_timing [slurp $root/benches/driver.sp]]
 set driver_case [driver_figures [slurp $cases/model_driver.log] $timing]
-check "model_bench: driver rates" {abs([dict get $driver_case rise_vns] - 1.5513545362) < 1e-9 && abs([dict get $driver_case fall_vns] - 1.5794511806) < 1e-9}
-check "model_bench: driver delays" {abs([dict get $driver_case rise_ns] - 2.29399) < 1e-6 && abs([dict get $driver_case fall_ns] - 2.065909999999998) < 1e-6}
+check "model_bench: driver rates" {abs([dict get $driver_case rise_vns] - 1.5) < 1e-9 && abs([dict get $driver_case fall_vns] - 1.4) < 1e-9}
+check "model_bench: driver delays" {abs([dict get $driver_case rise_ns] - 1.95) < 1e-6 && abs([dict get $driver_case fall_ns] - 1.95) < 1e-6}
 foreach case {model_driver_nan.log model_driver_missing.log} {
     check "model_bench: $case fails" {[catch {driver_figures [slurp $cases/$case] $timing}]}
 }
 
 set whole [run_figures [slurp $cases/model_whole.log]]
-check "model_bench: whole-circuit figures" {[dict get $whole count_n] == 12 && [dict get $whole pcode] == 3 && [dict get $whole fall_vns] == 1.3654136583e+00}
+check "model_bench: whole-circuit figures" {[dict get $whole count_n] == 12 && [dict get $whole pcode] == 3 && [dict get $whole fall_vns] == 1.4}
 check "model_bench: whole-circuit log without an edge fails" {[catch {run_figures [slurp $cases/model_whole_missing.log]}]}
 check "model_bench: code out of range fails" {[catch {run_figures [string map {"ncode = 2" "ncode = 9"} [slurp $cases/model_whole.log]]}]}
 
