@@ -1,5 +1,5 @@
-espel detection current: one wake-up, logic as its synthesised gates, pad not switching
-.include $ROOT/build/synth/espel_ctrl.spice
+espel detection current: one wake-up, logic as its routed gates, pad not switching
+.include $ROOT/build/flow/espel_ctrl.spice
 .include $ROOT/spice/espel.spice
 .param vref=0.55
 

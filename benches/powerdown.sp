@@ -1,5 +1,5 @@
-espel power-down current: pd high, clk running, logic as its synthesised gates
-.include $ROOT/build/synth/espel_ctrl.spice
+espel power-down current: pd high, clk running, logic as its routed gates
+.include $ROOT/build/flow/espel_ctrl.spice
 .include $ROOT/spice/espel.spice
 .param vref=0.55
 

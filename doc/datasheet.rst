@@ -1,43 +1,52 @@
 Espel datasheet
 ===============
 
-Espel is a 3.3 V GPIO output driver hard macro on IHP SG13G2. It drives a pad with 4 to 11 sg13_hv
-output units on each side and chooses the number at every wake-up from a measurement of its own
-NMOS and PMOS strength, so that the 20 to 80 percent edge rate into the specified load stays
-between 1.0 and 2.0 V/ns at every process corner, supply and junction temperature. The macro has
-no trim and needs no calibration data.
+Espel is a 3.3 V GPIO output driver hard macro on IHP SG13G2. It drives its pad with 4 to 11
+sg13_hv output units on each side, and it chooses the number at every wake-up from a measurement
+of its own NMOS and PMOS strength. The 20 to 80 percent edge rate into the specified load then
+stays between 1.0 and 2.0 V/ns at every process corner, supply and junction temperature. The macro
+has no trim and needs no calibration data.
 
 Design
 ------
 
 Two switched-capacitor detectors, espel_ndet and espel_pdet, each pass the current of one
-diode-connected sg13_hv device of the output stage's own type and length through an rppd divider.
-The divider tap VS falls when the device is strong, the die is cold or VDDIO is high. At every
-half period of CLK one of two sampling capacitors, charged to VS, shares its charge with the
-accumulator Ca, which starts from V0 = VREF Ca/(Ca + Cd). After n shares
+diode-connected sg13_hv device of the output stage's type and length through an rppd divider. The
+divider tap VS falls when the device is strong, when the die is cold or when VDDIO is high. Two
+sampling capacitors of one unit each take VS in turn and share their charge with the accumulator
+Ca, two shares in every CLK period. Before the first share, Ca is held at VREF and then shares with
+Cd, which gives the start level V0 = VREF Ca/(Ca + Cd). After n shares
 
     VACC(n) = VS - (VS - V0) (Ca/(Ca + Cs))^n
 
-A StrongARM comparator reads the accumulator after every share against a threshold that rises
-with VDDIO (VTH = 0.06 VDDIO + 0.64 VREF), and the count is the number of shares taken before it
-first reads above. A weak device, a hot die or a low VDDIO gives a large count.
+A StrongARM comparator is strobed after every share and reads the accumulator against a threshold
+that rises with VDDIO (VTH = 0.06 VDDIO + 0.64 VREF). The count is the number of shares taken before
+the comparator first reads above. A weak device, a hot die or a low VDDIO gives a large count.
 
-The logic (espel_ctrl) runs the sequence, counts the shares of both detectors at once, turns each
-count into a 3-bit code through its encoder table and latches the code. Ncode enables NMOS segments
-and sets the falling edge, Pcode enables PMOS segments and sets the rising edge. Each code adds
-0 to 7 units to the four base units of its side. Nine cross-coupled level shifters carry DOUT,
-READY, the detector enable and the six code bits to VDDIO, and a break-before-make pre-driver
-drives the eleven units of each side. The pad stays high-impedance until READY rises.
+The logic, espel_ctrl, runs the wake-up sequence and counts the shares of both detectors at once.
+When a comparator first reads above, the logic turns that side's count into a 3-bit code through
+its encoder table and latches it. Ncode enables NMOS segments and so sets the falling edge, and
+Pcode enables PMOS segments and sets the rising edge. Nine cross-coupled level shifters carry DOUT,
+READY, the detector enable and the six code bits to VDDIO. A break-before-make pre-driver then
+drives the eleven units of each side, four base units and binary segments of 1, 2 and 4 units.
 
-The detectors, the two comparators and the phase generator form espel_core, which is drawn in
-Magic and simulated from its extraction in every whole-circuit testbench. The level shifters,
-pre-driver and output stage are schematics with estimated wire loads.
+The detectors, both comparators and the phase generator form espel_core, which is drawn in Magic.
+Every whole-circuit testbench simulates the extracted espel_core and espel_comp. The level
+shifters, the pre-driver and the output stage have no layout and are simulated as schematics with
+estimated wire loads. The logic runs as RTL under ngspice's d_cosim with Icarus, except in the
+current testbenches, where it runs as its synthesised sg13g2 netlist in transistors.
+
+.. figure:: espel_core_layout.png
+
+   Layout of espel_core (295 um by 109 um) as ``make layout`` draws it, pictured by
+   ``make layout-png``.
 
 Pins
 ----
 
 .. list-table::
    :header-rows: 1
+   :widths: 20 12 10 58
 
    * - Pin
      - Direction
@@ -46,25 +55,23 @@ Pins
    * - DOUT
      - in
      - VDD
-     - Data to the pad, followed once READY is high
+     - Data to the pad, followed while READY is high
    * - PD
      - in
      - VDD
-     - Power-down, active high. Clears the sequence, READY and the detector enable at once and
-       holds the codes. A falling edge starts a wake-up.
+     - Power-down, active high. Holds the codes. A falling edge starts a wake-up.
    * - RESETB
      - in
      - VDD
-     - Reset, active low. Clears the sequence and READY and sets both codes to 4. A rising edge
-       with PD low starts a wake-up.
+     - Reset, active low. Sets both codes to 4. A rising edge with PD low starts a wake-up.
    * - CLK
      - in
      - VDD
-     - Detection clock, 20 MHz. May run during power-down, where it toggles no node of the macro.
+     - Detection clock, 20 MHz. May run during power-down.
    * - VREFN, VREFP
      - in
      - analog
-     - References of the NMOS and PMOS detectors, 0.55 V DC. No current while PD is high.
+     - References of the NMOS and PMOS detectors, 0.55 V DC
    * - PAD
      - out
      - VDDIO
@@ -72,7 +79,7 @@ Pins
    * - Ncode[2:0], Pcode[2:0]
      - out
      - VDD
-     - Drive codes. Code 0 adds no segment to the four base units, code 7 adds all seven units.
+     - Drive codes. Code 0 enables the four base units only, code 7 all eleven.
    * - READY
      - out
      - VDD
@@ -124,13 +131,14 @@ Operating conditions
      - 100 (150 as a stretch goal)
      - Mb/s
 
-The pad drives 2 pF at the pad, then 20 ohm in series, then 10 pF, and every edge rate below is
-taken at the 10 pF node. The testbenches drive every input pin through 200 ohm with 200 ps edges
-and each reference through 1 kohm with 20 pF of decoupling. The ESD clamps belong to the pad ring,
-and the 2 pF at the pad stands for them.
+The pad drives 2 pF at the pad, then 20 ohm in series, then 10 pF, and every edge rate in this
+manual is taken at the 10 pF node. The testbenches drive every input pin through 200 ohm with
+200 ps edges, and each reference through 1 kohm with 20 pF of decoupling. They raise VDDIO before
+VDD and hold RESETB low and PD high until both supplies are up. The ESD clamps belong to the pad
+ring, and the 2 pF at the pad stands for them.
 
-The sign-off corners pair each process corner with the supplies, temperature and passive corners
-below. Rows of the whole circuit also run at -40 and 105 C and at VDDIO 3.0 and 3.6 V at every
+Each sign-off corner pairs a process corner with the supplies, temperature and passive corners
+below. The rows of the whole circuit also run at -40 and 105 C and at VDDIO 3.0 and 3.6 V at every
 corner, 20 conditions in all.
 
 .. list-table::
@@ -173,12 +181,19 @@ corner, 20 conditions in all.
      - 3.0
      - 105
 
-Wake-up sequence
-----------------
+Functional description
+----------------------
 
-A wake-up starts when PD falls, or when RESETB rises with PD low, and every wake-up measures again.
-The clock gate opens at the first low phase of CLK after PD falls, so the first gated rising edge
-comes at most one period after PD. The steps below count gated clock periods of 50 ns.
+Wake-up sequence
+~~~~~~~~~~~~~~~~
+
+A wake-up starts when PD falls with RESETB high, or when RESETB rises with PD low. Every wake-up
+measures again. CLK drives a single and2 clock gate, whose enable comes from a latch that is open
+while the gated clock is low. When PD falls while CLK is low, the first gated rising edge is the
+next rising edge of CLK. When PD falls while CLK is high, the gate opens at once and the first gated
+high phase is short, which only the first synchroniser stage sees. The first gated rising edge
+therefore comes at most one period after PD falls. The steps below count gated clock periods of
+50 ns.
 
 .. list-table::
    :header-rows: 1
@@ -197,25 +212,25 @@ comes at most one period after PD. The steps below count gated clock periods of 
      - Ca shares with Cd, which sets V0
    * - Counting, steps 0 to k
      - k + 1, at most 25
-     - Two shares each period, each followed by a comparator strobe
+     - Two shares in every period, each followed by a comparator strobe
    * - Latch
      - 1
-     - Stacks off, Ca held at VREF. READY rises at the end, and the clock stops.
+     - Stacks off, Ca held at VREF
 
-The first share falls in the low phase of step 0, and its strobe is read in step 1. In step k
-the logic reads the strobe after share 2k - 1 at the falling edge of CLK and the strobe after share
-2k at the rising edge, and it writes each side's code at the rising edge that ends the step in which that
-side's comparator first reads above. The count phase ends when both sides have written their
-codes, or at step 24 (48 shares), where a side that has not decided takes code 7. READY therefore
-rises 7 + k periods after the first gated edge, where k is the step of the later side, which is
-at most 32 periods (1.6 us) after PD falls. While READY is low every output gate is off and the pad is
-high-impedance. The codes then stay latched through power-down until the next wake-up or reset.
+The first share falls in the low phase of step 0, and its strobe is read in step 1. In step k the
+logic reads the strobe after share 2k - 1 at the falling edge of the gated clock and the strobe
+after share 2k at the rising edge that ends the step. A side whose comparator reads above in step
+k has a count of 2k - 1 or 2k shares, and its code is written at that rising edge. The count phase
+ends when both sides have written their codes, or at step 24 (48 shares), where a side that has
+not decided takes code 7.
 
-Encoder tables
---------------
+Drive codes
+~~~~~~~~~~~
 
-Each side's code is the number of its thresholds at or below the count. The tables are fitted to
-the extracted core's counts, as the detector documentation describes.
+Each side's code is the number of its encoder thresholds at or below its count. The tables are
+fitted to the counts of the extracted core, as the detector note describes in its section
+"Encoder tables". Code c enables 4 + c units on its side, so a larger count gives a stronger
+driver.
 
 .. list-table::
    :header-rows: 1
@@ -248,24 +263,76 @@ the extracted core's counts, as the detector documentation describes.
      - no decision by share 48
      - no decision by share 48
 
+Ncode and Pcode keep their old value during a wake-up until each side writes its new code, so
+the two codes can change one or more periods apart. They drive the output stage only while READY
+is high.
+
+READY and the pad
+~~~~~~~~~~~~~~~~~
+
+READY rises one period after the later side has written its code, which is 7 + k periods after
+the first gated edge, where k is the step of the later side. READY therefore rises at most 32
+periods (1.6 us) after PD falls. The clock gate closes after the high phase in which READY rises,
+so the detectors, the phase generator and every flip-flop stop until the next wake-up. While READY
+is low every output gate is off and the pad is high-impedance. Once READY is high the pad follows
+DOUT.
+
+Power-down and reset
+~~~~~~~~~~~~~~~~~~~~
+
+PD high clears the sequence, the synchroniser, READY and the detector enable at once, and holds
+the clock-gate latch closed, so CLK can keep running without toggling any node past the gate. The
+stacks, the threshold networks and the comparators draw no bias, no current flows into VREFN or
+VREFP, and the pad is high-impedance. The codes stay latched. A PD pulse during a wake-up abandons
+it, and the next falling edge of PD starts the sequence again from the synchroniser (see the
+wake-up waveform under Plots).
+
+RESETB low clears the sequence and READY like PD and also sets both codes to 4. Because the codes
+are held through power-down, RESETB is the only way to give them a known value before the first
+wake-up.
+
 Electrical characteristics
 --------------------------
 
-The table gives every row of the specification's limits for the macro and for the drawn core. The
-figures come from the clean-clone CI run of commit 3cd4a05 on 23 December 2026 (1981 s of wall
-time, 36 passed and 0 failed). In that run ``signoff run signoff/espel.toml`` gave SIGNOFF OPEN in
-1908 s, with every open item on the pending list, and ``signoff run signoff/core.toml`` gave
-SIGNOFF PASS in 64 s. The worst figure is the one nearest its limit over every corner and
-condition of the row, and the margin is its distance from that limit. Rows that count faults,
-violations or failures pass only at 0 and have no margin.
+Unless another run is named, every figure of this section comes from the clean-clone CI run of
+commit 33dd62d (1633 s of wall time), in which ``signoff run signoff/espel.toml`` and
+``signoff run signoff/core.toml`` both gave SIGNOFF PASS.
 
-The whole-circuit testbenches simulate the extracted espel_core and espel_comp with the level
-shifters, pre-driver and output stage as schematics, and the source column says so. Signoff's own
-table labels those figures as schematic, because the driver chain has no layout.
+The worst figure is the one nearest its limit over every corner and condition of the row, with the
+range over those conditions in parentheses. The margin is the distance of the worst figure from
+its limit. Rows that count faults, violations or failures pass only at 0 and show "met" as their
+margin. The last three rows are the project's own, which hold the detectors and the model to their
+design. The sources are:
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 12 12 20 14 24
+   :widths: 30 70
+
+   * - Source
+     - Netlist
+   * - extracted core, schematic driver
+     - The whole circuit with espel_core and espel_comp extracted from their layout, the level
+       shifters, pre-driver and output stage as schematics, and the logic as RTL under d_cosim.
+       Signoff's own table calls these figures "on the schematic", because the driver chain has
+       no layout.
+   * - extracted core, schematic driver, synthesised logic
+     - As above, with the logic as its synthesised sg13g2 netlist in transistors
+   * - extracted core, schematic level shifter
+     - espel_core extracted, with the schematic level shifter on its stack enable, and with the
+       logic as RTL under d_cosim for the code rows
+   * - extracted comparator
+     - espel_comp extracted, alone
+   * - model
+     - The real-number model, with its parameters taken from block testbenches at the same corner
+   * - RTL
+     - espel_ctrl in Icarus
+   * - routed logic
+     - espel_ctrl after the OpenROAD flow, timed at the flow's slow and fast corners with a 5
+       percent derate
+
+.. list-table::
+   :header-rows: 1
+   :widths: 19 13 19 19 13 17
 
    * - Row
      - Limit
@@ -277,17 +344,17 @@ table labels those figures as schematic, because the driver chain has no layout.
      - at most 0
      - 0
      - tt
-     -
+     - met
      - extracted core, schematic driver
    * - function (faults)
      - at most 0
      - 0
-     - every corner and condition (20)
-     -
+     - all 20 conditions
+     - met
      - extracted core, schematic driver
    * - edge_rate
      - 1.0 to 2.0 V/ns
-     - 1.188 V/ns (range 1.188 to 1.664)
+     - 1.188 V/ns (1.188 to 1.664)
      - fs, 105 C, VDDIO 3.6 V
      - 0.188 V/ns (18.8 percent)
      - extracted core, schematic driver
@@ -299,58 +366,58 @@ table labels those figures as schematic, because the driver chain has no layout.
      - extracted core, schematic driver
    * - ready_time
      - at most 2.0 us
-     - 1.051 us (range 0.651 to 1.051)
+     - 1.001 us (0.601 to 1.001)
      - ss, 105 C, VDDIO 3.0 V
-     - 0.949 us
+     - 0.999 us
      - extracted core, schematic driver
    * - accumulator_low
      - at least 0.4 V
-     - 0.4173 V
+     - 0.416 V (0.416 to 0.432)
      - ss, -40 C, VDDIO 3.0 V
-     - 17.3 mV
+     - 16 mV
      - extracted core, schematic driver
    * - accumulator_high
      - at most 0.9 V
-     - 0.6145 V
+     - 0.614 V (0.552 to 0.614)
      - sf, 105 C, VDDIO 3.6 V
-     - 0.286 V
+     - 286 mV
      - extracted core, schematic driver
    * - prbs7_100
      - at least 90 percent
-     - 100 percent
+     - 100 percent (100 to 100)
      - every corner
      - 10 points
      - extracted core, schematic driver
    * - prbs7_150 (stretch)
      - at least 90 percent
-     - 99.95 percent (range 99.95 to 99.99)
+     - 99.95 percent (99.95 to 99.99)
      - ff
      - 9.95 points
      - extracted core, schematic driver
    * - powerdown_current
      - at most 2 uA
-     - 1.941 uA (range 0.007 to 1.941)
-     - ff (105 C, VDD 1.32 V, VDDIO 3.6 V)
-     - 0.059 uA (2.9 percent)
-     - extracted core, schematic driver, logic as synthesised transistors
+     - 1.911 uA (0.005 to 1.911)
+     - ff
+     - 0.089 uA (4.4 percent)
+     - extracted core, schematic driver, synthesised logic
    * - detection_current
      - at most 200 uA
-     - 157.2 uA
+     - 168.2 uA
      - tt
-     - 42.8 uA
-     - extracted core, schematic driver, logic as synthesised transistors
+     - 31.8 uA
+     - extracted core, schematic driver, synthesised logic
    * - codes_ordered (violations)
      - at most 0
      - 0
-     - five processes at 27 C with the tt supplies
-     -
-     - extracted core with the logic
+     - five processes at 27 C, tt supplies
+     - met
+     - extracted core, schematic level shifter
    * - detector_startup
      - at most 100 ns
-     - 9.80 ns (range 4.19 to 9.80)
+     - 9.80 ns (4.19 to 9.80)
      - ss
      - 90.2 ns
-     - extracted core, schematic level shifter (also row detector_startup of the core alone, 9.80 ns at ss over tt, ss and ff)
+     - extracted core, schematic level shifter
    * - comparator_offset
      - sigma at most 5 mV
      - 1.93 mV over 20 samples
@@ -359,90 +426,143 @@ table labels those figures as schematic, because the driver chain has no layout.
      - extracted comparator
    * - model_agreement
      - at most 10 percent
-     - not built yet
-     -
-     -
-     - model, not built yet
+     - 0.637 percent (0.278 to 0.637)
+     - ss
+     - 9.36 points
+     - model against extracted core, schematic driver
    * - logic_bench (failures)
      - at most 0
      - 0
      - RTL
-     -
-     - RTL in Icarus
+     - met
+     - RTL
    * - logic_reset (unknown outputs)
      - at most 0
      - 0
      - RTL
-     -
-     - RTL in Icarus
+     - met
+     - RTL
    * - flow_setup_slack
      - at least 0 ns
-     - not built yet
-     -
-     -
-     - logic flow, not built yet
+     - 9.465 ns
+     - slow corner
+     - 9.465 ns
+     - routed logic
    * - flow_hold_slack
      - at least 0 ns
-     - not built yet
-     -
-     -
-     - logic flow, not built yet
+     - 0.125 ns
+     - fast corner
+     - 0.125 ns
+     - routed logic
    * - flow_violations
      - at most 0
-     - not built yet
-     -
-     -
-     - logic flow, not built yet
+     - 0
+     - routed logic
+     - met
+     - routed logic
+   * - stack_headroom (project)
+     - at least 0 mV
+     - 315.2 mV (315.2 to 361.2)
+     - ss
+     - 315.2 mV
+     - extracted core, schematic level shifter
+   * - process_gap (project)
+     - at least 1 share
+     - 2.017 shares
+     - tt to ff, NMOS, 27 C
+     - 1.017 shares
+     - extracted core, schematic level shifter
+   * - model_edge_rate (project)
+     - 1.0 to 2.0 V/ns
+     - 1.255 V/ns (1.255 to 1.558)
+     - ff
+     - 0.255 V/ns
+     - model
 
-Rows model_agreement, flow_setup_slack, flow_hold_slack and flow_violations have no testbench yet,
-so they fail in signoff and stand on the pending list, which is why the macro's verdict is OPEN
-and not PASS. The stretch row edge_rate_tight is missed at one of the 20 conditions and gates
-nothing. The core's own configuration also passes DRC (no violation), LVS (352 devices and 13
-ports match) and both of its planted layout and schematic faults.
+The stretch row edge_rate_tight is missed at one of the 20 conditions and gates nothing. The core's
+own configuration also passes DRC (no violation) and LVS (352 devices and 13 ports match), catches
+both of its planted layout and schematic faults, and gives detector_startup 9.80 ns at ss over tt,
+ss and ff.
 
-Two rows of the project's own configuration hold the detectors to their design, in the same run.
+In the same run the order bench gives the counts and codes below at 27 C with the tt supplies.
+The fractional count solves the accumulator recursion for n at the comparator's trip.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Limit
-     - Worst
-     - Where
-     - Margin
-     - Source
-   * - stack_headroom
-     - at least 0 mV
-     - 315.2 mV (range 315.2 to 361.2)
-     - ss
-     - 315.2 mV
-     - extracted core, schematic level shifter
-   * - process_gap
-     - at least 1 share
-     - 2.016 shares
-     - five processes at 27 C with the tt supplies
-     - 1.016 shares
-     - extracted core with the logic
+   * - Process
+     - NMOS count (fractional)
+     - PMOS count (fractional)
+     - Ncode
+     - Pcode
+   * - ss
+     - 16 (15.06)
+     - 16 (15.39)
+     - 4
+     - 4
+   * - tt
+     - 12 (11.88)
+     - 13 (11.97)
+     - 2
+     - 3
+   * - ff
+     - 10 (9.86)
+     - 10 (9.74)
+     - 1
+     - 1
+   * - sf
+     - 14 (12.98)
+     - 11 (10.63)
+     - 3
+     - 1
+   * - fs
+     - 11 (10.77)
+     - 14 (13.34)
+     - 1
+     - 3
 
-At tt in the same run the macro counts 12 shares on the NMOS side and 13 on the PMOS side,
-latches Ncode 2 and Pcode 3, raises READY 0.751 us after PD falls and drives edges of 1.523 V/ns
-(rising) and 1.338 V/ns (falling). At 27 C the order bench counts 16, 12 and 10 shares (NMOS) and
-16, 13 and 10 shares (PMOS) at ss, tt and ff.
+At tt the whole circuit counts 12 shares on the NMOS side and 13 on the PMOS side, latches Ncode 2
+and Pcode 3, raises READY 0.701 us after PD falls and drives edges of 1.527 V/ns (rising) and
+1.338 V/ns (falling). Note that the NMOS accumulator at tt passes its threshold by under 1 mV after
+share 12, so a run with another time step or another history before the wake-up can count 13 and
+latch Ncode 3. The design failures note describes the case in its section "Whole circuit and core
+run apart on one count".
+
+Outside CI, ``make mismatch`` ran the top testbench with 6 fixed mismatch seeds at each of the
+three edge-rate conditions of least margin (extracted core, schematic driver, design files of
+commit adccc09). Every sample stayed inside the window, and the worst was 1.175 V/ns at fs, 105 C,
+VDDIO 3.6 V, as the mismatch note gives in its section "Edge rate".
+
+These items are not done and stand on the pending list:
+
+- An earlier routed logic netlist gave 2.291 uA of power-down current at ff and 105 C, over the
+  2 uA limit (``signoff sim signoff/espel.toml powerdown --corner ff``, extracted core, schematic
+  driver, routed logic), as the logic flow note gives in its section "Power-down on the routed
+  netlist". The powerdown testbench still runs the synthesised netlist, which gives the 1.911 uA
+  above.
+- ``make model-grid`` has been written but not run, so the model's edge rates over temperature and
+  VDDIO (doc/edge_grid.png) and their record are missing.
+- The self-checking logic testbench drives espel_ctrl with its own stand-in comparators and not
+  inside the model.
+- No planted circuit fault moves a figure of the model yet.
 
 Count and its sensitivity
 -------------------------
 
 The count of each side falls with device strength and with VDDIO and rises with temperature. Over
-every process corner, temperature and VDDIO of the detector sweep the extracted core counts 9 to
-25 shares, against the saturation at 48. The plot below gives the latched count of one wake-up of
-the extracted core with the logic at each of the 45 conditions (doc/core_counts.csv, written by
-``make core-counts CORE_NETLIST=build/extracted/espel_core.spice`` and drawn by ``make plots``).
+every process corner, temperature and VDDIO of the detector sweep the extracted core counts 9 to 25
+shares, well below the saturation at 48. The plot below gives the latched count of one wake-up of
+the extracted core with the logic at each of the 45 conditions.
 
-.. image:: core_counts.png
+.. figure:: core_counts.png
+
+   Latched counts of the extracted core over process, temperature and VDDIO, drawn from
+   doc/core_counts.csv, which ``make core-counts CORE_NETLIST=build/extracted/espel_core.spice``
+   wrote with the design files of commit adccc09 (extracted core with the logic as RTL).
 
 The count's sensitivity at tt is given in fractional shares, so that the steps of the integer count
 do not hide it. The threshold figure comes from the detectors of the extracted core at DC with the
-threshold of their sg13_hv devices shifted, and the temperature and VDDIO figures come from the
+threshold of their sg13_hv devices shifted. The temperature and VDDIO figures come from the
 extracted core's transient counts at tt.
 
 .. list-table::
@@ -468,19 +588,19 @@ extracted core's transient counts at tt.
 doc/count_sensitivity.csv holds these figures as ``make plots`` writes them.
 
 For the threshold figure, the detectors of the extracted espel_core were run at DC at tt, 27 C,
-VDD 1.2 V and VDDIO 3.3 V with the stacks enabled, and the threshold of every sg13_hv NMOS and PMOS
-in the core was raised by 0 to 50 mV and lowered by as much, in steps of 10 mV. The core holds no
-sg13_hv device outside the two detectors (diode, stack switch, threshold-network switches and enable
-inverter of each). The shift goes through the PDK's corner factors sg13g2_hv_nmos_vfbo and
-sg13g2_hv_pmos_vfbo, which scale the PSP flat-band parameter VFBO (-0.89839 V and -1.0717 V at tt).
-Each factor was set to 1 - shift/0.89839 V and 1 - shift/1.0717 V, so VFBO, and with it the
-threshold, rises by exactly the shift on both types. PSP keeps the PMOS parameters in NMOS
-polarity, so a positive shift makes both devices weaker. Over the 100 mV span the NMOS diode's VGS
-rose by 54 mV and the PMOS diode's VSG by 58 mV, and the rest of the shift went into the divider
-current. VS fell from 0.782 to 0.748 V (NMOS) and from 0.782 to 0.745 V (PMOS).
+VDD 1.2 V and VDDIO 3.3 V with the stacks enabled. The threshold of every sg13_hv NMOS and PMOS in
+the core was raised by 0 to 50 mV and lowered by as much, in steps of 10 mV. The core holds no
+sg13_hv device outside the two detectors (diode, stack switch, threshold-network switches and
+enable inverter of each). The shift goes through the PDK's corner factors sg13g2_hv_nmos_vfbo and
+sg13g2_hv_pmos_vfbo, which scale the PSP flat-band parameter VFBO (-0.89839 V and -1.0717 V at
+tt). Each factor was set to 1 - shift/0.89839 V and 1 - shift/1.0717 V, so VFBO, and with it the
+threshold, rises by the shift on both types. PSP keeps the PMOS parameters in NMOS polarity, so a
+positive shift makes both devices weaker. Over the 100 mV span the NMOS diode's VGS rose by 54 mV
+and the PMOS diode's VSG by 58 mV, and the rest of the shift went into the divider current. VS fell
+from 0.782 to 0.748 V (NMOS) and from 0.782 to 0.745 V (PMOS).
 
 Each VS was turned into a count with the step ratio, start level and trip that the extracted core
-shows at tt, 27 C and 3.3 V in doc/core_counts.csv (NMOS 0.96897, 0.4333 V, 0.5450 V; PMOS
+shows at tt, 27 C and 3.3 V in doc/core_counts.csv (NMOS 0.96897, 0.4333 V, 0.5450 V, PMOS
 0.96934, 0.4333 V, 0.5522 V). The count is the first n at which VS - (VS - V0) ratio^n lies above
 the trip, and the fractional count solves the same recursion for n. doc/vth_shift.csv holds every
 point. At zero shift this gives 13.0 and 14.3 shares, about 1.2 and 2.4 shares above the transient
@@ -489,37 +609,74 @@ the DC stack output is not the level that the sampling capacitors carry in a wak
 counts of this plot are therefore not those that the macro latches, while their slope is the
 sensitivity given above.
 
-.. image:: vth_shift.png
+.. figure:: vth_shift.png
 
-Waveforms
----------
-
-One wake-up of the whole circuit at tt (27 C, VDD 1.2 V, VDDIO 3.3 V) on the extracted core shows
-the sequence. PD falls at 0 us. The stacks are enabled, Ca is held at VREF (0.55 V) until its share
-with Cd sets V0 (0.433 V), and both accumulators then rise in steps of one share each half period.
-The circles mark each side's first comparator decision. Each code is written at the end of the step
-in which its side decides, and READY rises one period after the later side.
-
-The run counted 13 shares on both sides, latched Ncode 3 and Pcode 3 and raised READY 0.701 us
-after PD fell. These figures differ from the CI run above (12 and 13 shares, Ncode 2, READY
-0.751 us), because the plot was made with a version of the logic newer than commit 3cd4a05, whose
-clock gate opens at once when PD falls while CLK is high.
-
-.. image:: wake_tt.png
-
-The PRBS7 eye at the 10 pF node comes from the sign-off PRBS testbench at tt (one wake-up, then 127
-bits of DOUT), folded over two unit intervals. The dashed lines are 10 and 90 percent of VDDIO. The
-least share of swing reached within a bit was 100.00 percent at 100 Mb/s and 99.99 percent at 150
-Mb/s in this run. The ss eye was not run for this release.
-
-.. image:: prbs7_eye.png
+   Counts against the threshold shift of the detectors' sg13_hv devices, from
+   ``signoff sim build/plots/plots.toml vth --corner tt`` with the design files of commit 3cd4a05
+   (extracted core at DC, counts from the recursion).
 
 Plots
 -----
 
-``make plots`` (mk/plots.mk) draws every plot above with gnuplot from runs under build/plots, which
-are not committed. The whole-circuit and detector runs go through ``signoff sim``, so that they use
-the PDK's models and the extracted core exactly as the sign-off run does.
+.. figure:: wake_tt.png
+
+   Whole circuit at tt (27 C, VDD 1.2 V, VDDIO 3.3 V), extracted core, schematic driver, logic as
+   RTL. The stimulus is that of the top testbench: PD falls at 0.6 us, rises at 1.05 us during
+   counting and falls again at 1.2 us. The circles mark each side's first comparator decision in
+   the full wake-up. Run: ``signoff sim build/plots/plots.toml wake --corner tt`` through
+   ``make plots``, with the design files of commit 33dd62d, 114 s of wall time and 108 s of CPU
+   time.
+
+In the full wake-up the stacks are enabled, Ca is held at VREF (0.55 V) until its share with Cd
+sets V0 (0.433 V), and both accumulators then rise by one share every half period. Each code is
+written at the end of the step in which its side decides, here Ncode 2 after 12 shares and Pcode 3
+after 13 shares, and READY rises one period after the later side, 0.701 us after PD falls. The
+wake-up that PD cuts short at 1.05 us leaves the codes at 4 from the reset, and the accumulators
+return to VREF.
+
+.. figure:: prbs7_eye.png
+
+   PRBS7 eye at the 10 pF node at tt and ss, 100 and 150 Mb/s, folded over two unit intervals.
+   Whole circuit, extracted core, schematic driver, logic as RTL. The dashed lines are 10 and 90
+   percent of VDDIO. Runs: ``signoff sim signoff/espel.toml prbs --corner tt --at
+   bitrate=100e6,150e6`` and the same at ss, through ``make plots``, with the design files of
+   commit 33dd62d.
+
+The least share of swing reached within a bit was 100.00 percent at 100 Mb/s and 99.99 percent at
+150 Mb/s at tt, and 100.00 and 99.98 percent at ss. Each run took one core and one ngspice thread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Eye run
+     - Wall time
+     - CPU time of the pair
+   * - tt, 100 Mb/s
+     - 6 min 41 s
+     - 766 s
+   * - tt, 150 Mb/s
+     - 6 min 17 s
+     -
+   * - ss, 100 Mb/s
+     - 7 min 26 s
+     - 850 s
+   * - ss, 150 Mb/s
+     - 6 min 47 s
+     -
+
+.. figure:: edge_grid.png
+
+   Rising and falling edge rates of the model over temperature at VDDIO 3.0 and 3.6 V at every
+   process corner, with the codes that the model detects (solid) and with the tt codes held
+   (dashed), from ``make model-grid`` (model). The run is to be named here once its record is
+   committed.
+
+``make plots`` (mk/plots.mk) draws wake_tt.png, prbs7_eye.png, core_counts.png and vth_shift.png
+with gnuplot from runs under build/plots, which are not committed. The whole-circuit and detector
+runs go through ``signoff sim`` so that they use the PDK's models and the extracted core as the
+sign-off run does. build/plots/plots.toml includes signoff/espel.toml and adds the wake and vth
+decks as testbenches. ``-rerun 0`` on scripts/plot_wake.tcl or scripts/plot_eye.tcl draws the last
+run again without simulating.
 
 .. list-table::
    :header-rows: 1
@@ -527,24 +684,21 @@ the PDK's models and the extracted core exactly as the sign-off run does.
    * - Plot
      - Script
      - Run
-   * - core_counts.png
-     - scripts/plot_counts.tcl
-     - none, drawn from doc/core_counts.csv (``make core-counts`` on the extracted core, committed in
-       adccc09)
-   * - vth_shift.png, doc/vth_shift.csv, doc/count_sensitivity.csv
-     - scripts/vth_shift.tcl with benches/plot_vth.sp
-     - ``signoff sim build/plots/plots.toml vth --corner tt``, 23 December 2026, design files of
-       commit 3cd4a05
    * - wake_tt.png
-     - scripts/plot_wake.tcl with benches/plot_wake.sp
-     - ``signoff sim build/plots/plots.toml wake --corner tt``, 23 December 2026, design files of
-       commit 3cd4a05 with the newer logic named above
+     - scripts/plot_wake.tcl, benches/plot_wake.sp
+     - ``signoff sim build/plots/plots.toml wake --corner tt``
    * - prbs7_eye.png
      - scripts/plot_eye.tcl
-     - ``signoff sim signoff/espel.toml prbs --corner tt --at bitrate=100e6,150e6`` (the sign-off
-       PRBS testbench, which writes its waveform), 23 December 2026, design files of commit 3cd4a05
-       with the newer logic named above
-
-build/plots/plots.toml includes signoff/espel.toml and adds the two plot decks as testbenches. The
-model-based plots of the compensated and uncompensated edge rate over temperature and VDDIO are
-not built yet, because the model is not.
+     - ``signoff sim signoff/espel.toml prbs --corner C --at bitrate=100e6,150e6``, at tt and ss
+   * - core_counts.png
+     - scripts/plot_counts.tcl
+     - none, drawn from doc/core_counts.csv
+   * - vth_shift.png, doc/vth_shift.csv, doc/count_sensitivity.csv
+     - scripts/vth_shift.tcl, benches/plot_vth.sp
+     - ``signoff sim build/plots/plots.toml vth --corner tt``
+   * - edge_grid.png
+     - ``make model-grid``, not part of ``make plots``
+     - the model over temperature and VDDIO, not run yet
+   * - espel_core_layout.png
+     - scripts/layout_png.py (``make layout-png``)
+     - none, drawn from the GDS of ``make layout``

@@ -209,9 +209,13 @@ Power-down over the limit on the routed netlist
 -----------------------------------------------
 
 The powerdown bench on the routed netlist gave 2.291 uA at ff, 105 C against 2 uA. Cause: the
-flow added eight clock-tree buffers, five fanout buffers and three inverters, because the Liberty
-limit of eight loads a net binds the tree of 22 sinks and the nets active and the count bits, and
-the routed logic leaks 1.956 uA at DC against 1.575 uA synthesised. Not fixed yet: the logic must
-need fewer and smaller cells, which no flow setting gives. The bench keeps the synthesised netlist
-and the miss is on the pending list. Runs: signoff sim powerdown at ff on the routed netlist, the
-routed logic alone at DC.
+flow added eight clock-tree buffers (buf_2), five fanout buffers and three inverters, because the
+Liberty limit of eight loads a net binds the tree of 22 sinks and the nets active and the count
+bits. The logic itself leaked too, because at ff and 105 C every flip-flop leaks about 37 nA and
+every two-stage gate (and, or, a21o, the b-input gates) 10 to 16 nA, against 1 to 7 nA for most
+single-stage gates. Fix: the encoder decodes its thermometer code instead of summing it, ABC maps
+onto single-stage cells only, the clock tree is built of buf_1, and the eight buffers of
+espel.spice that fed only level shifters and pins were removed. The logic alone went from 1.573
+to 1.391 uA synthesised, and the macro on the routed netlist to 1.760 uA. Runs: the logic alone
+at DC with one supply source a cell, ngspice, ff, 105 C, PD high; signoff sim powerdown at ff on
+the routed netlist.

@@ -29,11 +29,11 @@ Settings
    * - Setting
      - Value
    * - Clock
-     - 20 MHz on CLK, tree built on gclk only (buf_1 and buf_2, at most 8 sinks a leaf)
+     - 20 MHz on CLK, tree built on gclk only (buf_1, at most 8 sinks a leaf)
    * - Corners
      - slow and fast, each with a 5 percent derate (late 1.05, early 0.95)
    * - Ports
-     - not buffered (espel.spice buffers every output), port nets and the gate don't-touch
+     - not buffered, port nets and the gate don't-touch, loads of 3 to 25 fF (the SDC)
    * - Floorplan
      - die 140 by 140 um, core 100 by 100 um, placement density 0.65
    * - Fill
@@ -43,7 +43,7 @@ Results
 -------
 
 From ``make flow`` and ``signoff sim signoff/espel.toml flow`` on 23 December 2026 (the tree of
-buf_2 cells):
+buf_1 cells, the logic mapped without two-stage cells):
 
 .. list-table::
    :header-rows: 1
@@ -52,23 +52,21 @@ buf_2 cells):
      - slow
      - fast
    * - Setup slack
-     - 9.465 ns
-     - 9.799 ns
+     - 9.219 ns
+     - 9.687 ns
    * - Hold slack
-     - 0.299 ns
-     - 0.125 ns
+     - 0.267 ns
+     - 0.114 ns
 
 There are no violations (setup, hold, slew, capacitance, fanout, routing DRC and antenna). The flow
-turns 120 synthesised cells into 727, of which 589 are fill cells. CLK carries 5.2 fF of wiring.
+turns 118 synthesised cells into 743, of which 614 are fill cells. The 11 added cells are the
+clock tree's eight buf_1 and three fanout buf_1 on active and the count bits. CLK carries 6.2 fF
+of wiring.
 
 Power-down on the routed netlist
 --------------------------------
 
-With the routed netlist in place of the synthesised one, the powerdown bench gave 2.291 uA at ff,
-105 C (``signoff sim signoff/espel.toml powerdown --corner ff``, an earlier routed netlist whose
-tree used buf_4 cells), against the specification's 2 uA. The routed logic alone leaks 1.956 uA
-at DC against 1.575 uA for the synthesised netlist. Most of the difference is the clock tree and
-five fanout buffers that the Liberty limit of eight loads a net requires (on active and the count
-bits), each leaking about 12 nA at ff and 105 C. The powerdown bench therefore still runs the
-synthesised netlist, and the routed figure stays on the pending list until the logic needs fewer
-and smaller cells. The routed netlist with the buf_2 tree has not been run in the powerdown bench.
+The powerdown and detection benches run the routed netlist. At ff and 105 C the macro draws
+1.760 uA in power-down (``signoff sim signoff/espel.toml powerdown --corner ff``, extracted core,
+routed logic), against the specification's 2 uA. The first routed netlist gave 2.291 uA, and the
+section on power-down over the limit in the design failures says what was changed.

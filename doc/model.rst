@@ -192,7 +192,170 @@ three corners at once on this design machine): about 2 s for the DC run, 42 to 4
 run, 27 s for the eight driver runs, under 1 s for the model and 89 to 110 s for the whole circuit.
 
 ``make model-bench MODEL_CORNER=tt`` runs the bench outside CI, and mk/model.mk also builds the
-model's image (``make model``). ``make model-grid`` (scripts/model_grid.tcl) runs the model over
--40 to 105 C in 5 C steps and VDDIO 3.0 to 3.6 V in 50 mV steps at every process, with parameters
-interpolated bilinearly (rates in their logarithm) between the 3 by 3 conditions of the committed
-detector, core-count and driver sweeps, and writes doc/model_grid.csv. It has not been run yet.
+model's image (``make model``).
+
+Long records
+------------
+
+``make model-grid`` runs the model over a dense grid of temperature and VDDIO at every process
+corner (tt, ss, ff, sf and fs): -40 to 105 C in 5 C steps and 27 C, and VDDIO 3.0 to 3.6 V in
+50 mV steps, so 403 points at each process and 2015 in all. scripts/model_grid.tcl runs the grid
+and writes doc/model_grid.csv, and scripts/plot_grid.tcl draws doc/edge_grid.png from that file
+with gnuplot. The grid is not part of CI.
+
+No transistors are simulated at the grid points. Each point takes its parameters from three
+committed sweeps at the same process, interpolated bilinearly in temperature and VDDIO between
+the nine sweep conditions (-40, 27 and 105 C at 3.0, 3.3 and 3.6 V). Every sweep ran at the
+process's own VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Sweep
+     - Netlist
+   * - vs_n, vs_p
+     - doc/det_sweep.csv, detector stacks at DC
+     - schematic
+   * - ratio, v0, trip and the level offset of each side
+     - doc/core_counts.csv, one wake-up of espel_core with the logic
+     - extracted core
+   * - rise_vns and fall_vns of each code, interpolated in their logarithm
+     - doc/driver_sweep.csv, benches/driver.sp with Ncode = Pcode = code
+     - schematic
+
+The sweeps keep neither the level of each sampling capacitor nor the driver delays. One offset
+therefore serves both capacitors (Da = Db), chosen so that the recursion from V0 crosses the core
+run's VTH at the fractional share count that the run found, and every delay is set to zero, which
+moves the edges in time but leaves their rates unchanged. Every figure in this section is the
+model's, not the transistors'.
+
+The compensated rate (codes detected) is the model's own edge with the codes that it detects at
+the point. The uncompensated rate (codes held) keeps the codes that the model detects at tt, 27 C
+and 3.3 V (Ncode 2, Pcode 3), and is the interpolated driver rate of those codes at the point.
+The model's edges match the interpolated driver rate of their own code within 0.004 percent, so
+the two compare like with like.
+
+The figures below come from one ``make model-grid`` run on the working tree at commit b5947ce
+(23 December 2026, 15:31 UTC), in which the model, its testbench, the logic and the three sweeps
+were as committed. All 2015 model runs completed and none failed. The run took 139 s (412 s of CPU
+time) with three Icarus runs at once. Rates are 20 to 80 percent into the 10 pF node, in V/ns, and
+a point counts as outside when its rising or its falling edge lies outside 1.0 to 2.0 V/ns. At
+tt (27 C, 3.3 V), ss (-40 C, 3.0 V) and ff (105 C, 3.6 V) the grid gives the same counts, codes
+and rates as the model bench in the results above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Codes
+     - Lowest rate (edge, temp, VDDIO)
+     - Highest rate (edge, temp, VDDIO)
+     - Points outside, of 403 (rising, falling)
+   * - tt
+     - detected
+     - 1.225 (falling, 65 C, 3.60 V)
+     - 1.622 (falling, 0 C, 3.00 V)
+     - 0
+   * - tt
+     - held
+     - 1.012 (falling, 105 C, 3.00 V)
+     - 1.990 (rising, -40 C, 3.60 V)
+     - 0
+   * - ss
+     - detected
+     - 1.171 (rising, 70 C, 3.60 V)
+     - 1.706 (falling, -40 C, 3.20 V)
+     - 0
+   * - ss
+     - held
+     - 0.913 (falling, 105 C, 3.00 V)
+     - 1.570 (rising, -40 C, 3.60 V)
+     - 24 (8, 24)
+   * - ff
+     - detected
+     - 1.212 (falling, 100 C, 3.50 V)
+     - 1.740 (rising, -30 C, 3.05 V)
+     - 0
+   * - ff
+     - held
+     - 1.115 (falling, 105 C, 3.00 V)
+     - 2.367 (rising, -40 C, 3.60 V)
+     - 92 (92, 0)
+   * - sf
+     - detected
+     - 1.223 (rising, 27 C, 3.25 V)
+     - 1.675 (falling, -35 C, 3.05 V)
+     - 0
+   * - sf
+     - held
+     - 0.963 (falling, 105 C, 3.00 V)
+     - 2.189 (rising, -40 C, 3.60 V)
+     - 36 (30, 6)
+   * - fs
+     - detected
+     - 1.153 (falling, 100 C, 3.50 V)
+     - 1.609 (rising, 40 C, 3.00 V)
+     - 0
+   * - fs
+     - held
+     - 1.061 (falling, 105 C, 3.00 V)
+     - 1.815 (falling, -40 C, 3.60 V)
+     - 0
+
+With the detected codes every one of the 2015 points lies within 1.0 to 2.0 V/ns, and the least
+margin is 0.153 V/ns at fs (falling, 100 C, 3.5 V). With the tt codes held, 152 points fall
+outside. The rising edge exceeds 2.0 V/ns at ff from 3.3 V at -40 C (from 3.6 V at 70 C) and at
+sf from 3.45 V at -40 C (from 3.6 V at 15 C). The falling edge drops below 1.0 V/ns at ss from
+60 C at 3.0 V (up to 3.15 V at 105 C), where the rising edge follows from 80 C, and at sf from
+90 C at 3.0 V (up to 3.05 V at 105 C).
+
+The plot gives the rates against temperature at the two ends of VDDIO for each process, with the
+detected codes as solid lines and the tt codes held as dashed lines. The steps of the solid lines
+are the code changes. The black lines are the limits.
+
+.. image:: edge_grid.png
+
+Model count
+~~~~~~~~~~~
+
+The figures of this part come from the same ``make model-grid`` run. The model's counts over the
+grid run from 9 to 25 shares, as the extracted core's do at the sweep conditions. At the 45 sweep
+conditions the model's count equals the latched count of doc/core_counts.csv on both sides (90 of
+90). The level offset is fitted to those same core runs,
+so this agreement checks the fit and the model's strobe timing rather than predicting the count.
+Between the sweep conditions the count rests on the interpolated parameters alone.
+
+The model's count against temperature and VDDIO is given below at tt beside the transistor-level
+sensitivity of doc/count_sensitivity.csv (scripts/vth_shift.tcl, not rerun for this section). The
+model's count is a whole number of shares, so its slope is given both as the least-squares slope
+over the grid line and between the end points of the transistor record. The transistor figures are
+fractional shares at VTH from the same core runs, so the difference at the end points is the
+rounding to whole shares.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sensitivity at tt
+     - Model, least squares (NMOS / PMOS)
+     - Model, end points (NMOS / PMOS)
+     - Transistors (NMOS / PMOS)
+   * - Temperature, -40 to 105 C at 3.3 V, per 10 K
+     - +0.286 / +0.223
+     - +0.276 / +0.207
+     - +0.251 / +0.216
+   * - VDDIO, 3.0 to 3.6 V at 27 C, per 100 mV
+     - -0.780 / -0.956
+     - -0.833 / -1.000
+     - -0.825 / -1.020
+   * - Threshold of the detectors' sg13_hv devices, per 10 mV
+     - not modelled
+     - not modelled
+     - +0.162 / +0.203
+
+At the other processes the model's temperature slopes lie between +0.14 and +0.29 shares per 10 K
+and its VDDIO slopes between -0.65 and -1.45 shares per 100 mV (least squares). The grid has no
+threshold axis, because none of the three sweeps moves the threshold. doc/vth_shift.csv counts
+with the plain recursion towards VS, without the level offsets, and so gives 14 and 15 shares at
+zero shift where the core and the model latch 12 and 13 at tt, 27 C and 3.3 V. Its slope therefore
+belongs to that recursion and has not been checked against the model.

@@ -33,10 +33,11 @@ export GPL_TIMING_DRIVEN = 0
 export PRE_FLOORPLAN_TCL = $(ESPEL_FLOW)/dont_touch.tcl
 
 # clock tree on the gated net only
-# Liberty's fanout limit of 8 binds the tree as well, so a leaf takes at most 8 sinks.
+# Liberty's fanout limit of 8 binds the tree as well, so a leaf takes at most 8 sinks. The tree is
+# built of buf_1, which leaks 10 nA through power-down at ff, 105 C against 14 to 21 nA for buf_2.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
                   -distance_between_buffers 100 -clk_nets gclk \
-                  -buf_list {sg13g2_buf_1 sg13g2_buf_2} -root_buf sg13g2_buf_2 -dont_use_dummy_load
+                  -buf_list {sg13g2_buf_1} -root_buf sg13g2_buf_1 -dont_use_dummy_load
 
 # fill cells without decaps, placed before detailed routing
 export FILL_CELLS           = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8

@@ -7,9 +7,13 @@ create_clock -name clk -period 50.0 [get_ports clk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# pins driven through 200 ohm, outputs into the sg13g2_buf_1 or buf_2 of espel.spice
+# pins driven through 200 ohm
+# The core's controls go into a buf_1 or buf_2 of espel.spice. det_en goes into a level shifter
+# (20 fF), and READY and the codes into a level shifter and a macro pin of 5 fF.
 set_input_transition 0.2 [all_inputs]
-set_load 0.003 [all_outputs]
+set_load 0.003 [get_ports {gclk hold clr share cnt_en}]
+set_load 0.020 [get_ports det_en]
+set_load 0.025 [get_ports {ready ncode* pcode*}]
 
 # pd and resetb are asynchronous to clk; the wake-up synchroniser takes the release
 set_false_path -from [get_ports {pd resetb}]

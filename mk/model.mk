@@ -14,6 +14,10 @@ build/model/espel_model.vvp: $(MODEL_SOURCES) $(LOGIC_RTL)
 model-bench: all
 	signoff sim signoff/espel.toml model --corner $(MODEL_CORNER) --out build/model/$(MODEL_CORNER)
 
-# outside CI: the model over temperature and VDDIO at every process, from the committed sweeps
+# outside CI: the model over temperature and VDDIO at every process, from the committed sweeps,
+# with its plot (gnuplot)
+# The plot is drawn even when grid points fail, so that the record shows them, and the rule
+# still fails with the grid's status.
 model-grid:
-	tclsh scripts/model_grid.tcl
+	tclsh scripts/model_grid.tcl -out doc/model_grid.csv; status=$$?; \
+	tclsh scripts/plot_grid.tcl -csv doc/model_grid.csv -png doc/edge_grid.png && exit $$status

@@ -11,7 +11,7 @@ doc/wake_tt.png: scripts/plot_wake.tcl benches/plot_wake.sp $(PLOT_LIB) $(CORE_B
 	tclsh scripts/plot_wake.tcl -png $@ -corner tt
 
 doc/prbs7_eye.png: scripts/plot_eye.tcl benches/prbs.sp benches/prbs7.inc $(PLOT_LIB) $(CORE_BUILD) spice/*.spice
-	tclsh scripts/plot_eye.tcl -png $@ -corners tt
+	tclsh scripts/plot_eye.tcl -png $@ -corners "tt ss"
 
 doc/core_counts.png: scripts/plot_counts.tcl doc/core_counts.csv $(PLOT_LIB)
 	tclsh scripts/plot_counts.tcl -png $@

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # usage: tclsh scripts/icarus_bench.tcl TESTBENCH FIGURE
-# Compiles espel_ctrl with verif/TESTBENCH.sv in Icarus, runs it and prints its one FIGURE line.
+# Compiles espel_ctrl and the real-number model with verif/TESTBENCH.sv in Icarus, runs it with the
+# plusargs of verif/TESTBENCH.plusargs when that file exists, and prints its one FIGURE line.
 
 if {[llength $argv] != 2} {
     puts stderr "usage: icarus_bench.tcl TESTBENCH FIGURE"
@@ -26,10 +27,31 @@ proc run {what args} {
     return $output
 }
 
+# one plusarg a line, blank lines and # comments aside
+set plusargs {}
+set argfile [file join $root verif $bench.plusargs]
+if {[file exists $argfile]} {
+    set channel [open $argfile r]
+    set number 0
+    while {[gets $channel line] >= 0} {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {![regexp {^\+[A-Za-z_][A-Za-z0-9_]*=\S+$} $line]} {
+            close $channel
+            puts stderr "$bench: $argfile line $number is not a plusarg: $line"
+            exit 1
+        }
+        lappend plusargs $line
+    }
+    close $channel
+}
+
 set image [file join $work $bench.vvp]
-run compile iverilog -g2012 -o $image \
-    [file join $root rtl espel_ctrl.sv] [file join $root verif $bench.sv]
-set log [run simulation vvp -n $image]
+run compile iverilog -g2012 -s $bench -o $image \
+    [file join $root rtl espel_ctrl.sv] [file join $root model espel_model.sv] \
+    [file join $root verif $bench.sv]
+set log [run simulation vvp -n $image {*}$plusargs]
 
 set channel [open [file join $work $bench.log] w]
 puts $channel $log

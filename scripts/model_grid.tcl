@@ -13,6 +13,8 @@ set option(-jobs) [expr {min(max($option(-jobs), 1), 3)}]
 set processes {tt ss ff sf fs}
 set sweep_temps {-40 27 105}
 set sweep_vddios {3.0 3.3 3.6}
+set low_limit 1.0
+set high_limit 2.0
 set grid_temps 27
 for {set temp -40} {$temp <= 105} {incr temp 5} { lappend grid_temps $temp }
 set grid_temps [lsort -real -unique $grid_temps]
@@ -131,8 +133,9 @@ proc launch {} {
         lassign $job process temp vddio parameters
         set folder [file join $work ${process}_${temp}_$vddio]
         file mkdir $folder
-        spill [file join $folder plusargs.txt] [join [model_plusargs $parameters] \n]
-        set pipe [open "|vvp -n $image [model_plusargs $parameters] 2>@1" r]
+        set plusargs [model_plusargs $parameters]
+        spill [file join $folder plusargs.txt] [join $plusargs \n]
+        set pipe [open |[list vvp -n $image {*}$plusargs 2>@1] r]
         fconfigure $pipe -blocking 0
         fileevent $pipe readable [list collect $pipe $job ""]
         incr running
@@ -140,7 +143,7 @@ proc launch {} {
 }
 
 proc collect {pipe job text} {
-    global running results work failures
+    global running results failed work
     append text [read $pipe]
     if {![eof $pipe]} {
         fileevent $pipe readable [list collect $pipe $job $text]
@@ -148,13 +151,22 @@ proc collect {pipe job text} {
     }
     fconfigure $pipe -blocking 1
     set status [catch {close $pipe}]
-    lassign $job process temp vddio parameters
-    spill [file join $work ${process}_${temp}_$vddio run.log] $text
-    if {$status || ![regexp -line {^faults = 0$} $text] || [catch {run_figures $text} figures]} {
-        puts stderr "model failed at $process $temp C $vddio V, see $work/${process}_${temp}_$vddio/run.log"
-        incr failures
+    lassign $job process temp vddio
+    set folder [file join $work ${process}_${temp}_$vddio]
+    spill [file join $folder run.log] $text
+    set reason ""
+    if {$status} {
+        set reason "vvp failed"
+    } elseif {![regexp -line {^faults = 0$} $text]} {
+        set reason "the testbench reports faults"
+    } elseif {[catch {run_figures $text} figures]} {
+        set reason $figures
+    }
+    if {$reason eq ""} {
+        dict set results [list $process $temp $vddio] $figures
     } else {
-        dict set results [list $process $temp $vddio] [list $figures $parameters]
+        puts stderr "model failed at $process $temp C $vddio V ($reason), see $folder/run.log"
+        dict set failed [list $process $temp $vddio] $reason
     }
     incr running -1
     if {$running == 0 && [llength $::queue] == 0} {
@@ -164,31 +176,140 @@ proc collect {pipe job text} {
     }
 }
 
+# an error inside a pipe handler ends the wait instead of leaving it hanging
+proc bgerror {message} {
+    set ::fatal $message
+    set ::done 1
+}
+
+# least-squares slope of y against x
+proc slope {xs ys} {
+    set count [llength $xs]
+    set mean_x [expr {[tcl::mathop::+ {*}$xs] / double($count)}]
+    set mean_y [expr {[tcl::mathop::+ {*}$ys] / double($count)}]
+    set covariance 0.0
+    set variance 0.0
+    foreach x $xs y $ys {
+        set covariance [expr {$covariance + ($x - $mean_x) * ($y - $mean_y)}]
+        set variance [expr {$variance + ($x - $mean_x) ** 2}]
+    }
+    return [expr {$covariance / $variance}]
+}
+
+# lowest and highest rate with where they occur, and the points outside the window
+proc note_rate {process kind edge temp vddio value} {
+    global extremes outside low_limit high_limit
+    set place [list $value $edge $temp $vddio]
+    if {![dict exists $extremes $process $kind low] || $value < [lindex [dict get $extremes $process $kind low] 0]} {
+        dict set extremes $process $kind low $place
+    }
+    if {![dict exists $extremes $process $kind high] || $value > [lindex [dict get $extremes $process $kind high] 0]} {
+        dict set extremes $process $kind high $place
+    }
+    if {$value < $low_limit || $value > $high_limit} {
+        dict set outside $process $kind points [list $temp $vddio] 1
+        set edges [expr {[dict exists $outside $process $kind $edge] ? [dict get $outside $process $kind $edge] : 0}]
+        dict set outside $process $kind $edge [incr edges]
+    }
+}
+
+proc report {line} {
+    global summary
+    puts $line
+    append summary $line\n
+}
+
 proc main {} {
     global root option processes grid_temps grid_vddios sweep_temps sweep_vddios
-    global detector core driver queue running results failures image work
+    global detector core driver queue running results failed image work
+    global extremes outside low_limit high_limit summary
+    set start [clock milliseconds]
+    file delete -force $option(-out)
     set detector [read_sweep [file join $root doc det_sweep.csv]]
     set core [read_sweep [file join $root doc core_counts.csv]]
     set driver [read_sweep [file join $root doc driver_sweep.csv]]
     set work [file join $root build model grid]
     set image [compile_model $work]
 
+    # every grid point
+    set grid [dict create]
     set queue {}
     foreach process $processes {
         foreach temp $grid_temps {
             foreach vddio $grid_vddios {
-                set parameters [dict merge [grid_parameters $process $temp $vddio] $::timeline]
-                lappend queue [list $process $temp $vddio $parameters]
+                set parameters [grid_parameters $process $temp $vddio]
+                dict set grid [list $process $temp $vddio] $parameters
+                lappend queue [list $process $temp $vddio [dict merge $parameters $::timeline]]
             }
         }
     }
     set total [llength $queue]
     set running 0
-    set failures 0
     set results [dict create]
+    set failed [dict create]
     launch
     vwait ::done
-    if {$failures} { error "$failures of $total model runs failed" }
+    if {[info exists ::fatal]} { error $::fatal }
+
+    # codes held at the model's own at tt, 27 C, 3.3 V
+    set typical [list tt 27 3.30]
+    if {[dict exists $results $typical]} {
+        set held_n [dict get $results $typical ncode]
+        set held_p [dict get $results $typical pcode]
+        set held_text "held codes Ncode $held_n and Pcode $held_p, the model's at tt, 27 C, 3.3 V"
+    } else {
+        set held_n ""
+        set held_text "no held codes, the model did not run at tt, 27 C, 3.3 V"
+    }
+
+    # record
+    set extremes [dict create]
+    set outside [dict create]
+    set table_error 0.0
+    set channel [open $option(-out) w]
+    puts $channel "# generated by make model-grid (tclsh scripts/model_grid.tcl): figures of the model model/espel_model.sv, not of transistors, with parameters bilinear between the conditions of doc/det_sweep.csv (VS, schematic dc), doc/core_counts.csv (ratio, V0, trip, crossing, extracted core) and doc/driver_sweep.csv (rates in their logarithm, schematic driver); $held_text"
+    puts $channel "process,temp,vddio,count_n,count_p,ncode,pcode,rise_vns,fall_vns,rise_vns_held,fall_vns_held,run"
+    foreach process $processes {
+        foreach temp $grid_temps {
+            foreach vddio $grid_vddios {
+                set key [list $process $temp $vddio]
+                set parameters [dict get $grid $key]
+                set held {"" ""}
+                if {$held_n ne ""} {
+                    set held [list [dict get $parameters rise_vns_$held_p] [dict get $parameters fall_vns_$held_n]]
+                    foreach edge {rise fall} value $held {
+                        note_rate $process held $edge $temp $vddio $value
+                    }
+                    set held [lmap value $held {format %.4f $value}]
+                }
+                if {[dict exists $results $key]} {
+                    set figures [dict get $results $key]
+                    set fields [lmap name {count_n count_p ncode pcode} {dict get $figures $name}]
+                    foreach edge {rise fall} code [list [dict get $figures pcode] [dict get $figures ncode]] {
+                        set value [dict get $figures ${edge}_vns]
+                        note_rate $process compensated $edge $temp $vddio $value
+                        set table [dict get $parameters ${edge}_vns_$code]
+                        set table_error [expr {max($table_error, 100.0 * abs($value - $table) / $table)}]
+                        lappend fields [format %.4f $value]
+                    }
+                    lappend fields {*}$held ok
+                } else {
+                    set fields [list "" "" "" "" "" "" {*}$held failed]
+                }
+                puts $channel [join [list $process $temp $vddio {*}$fields] ,]
+            }
+        }
+    }
+    close $channel
+
+    # summary
+    set summary ""
+    report "wrote $option(-out): [dict size $results] of $total grid points ran, [dict size $failed] failed"
+    dict for {key reason} $failed {
+        report "  did not run: [join $key { }] ($reason)"
+    }
+    report "$held_text"
+    report [format "model edge against the interpolated driver rate of its code: at most %.3f percent" $table_error]
 
     # the model against the core run's own count at the sweep conditions
     set agreed 0
@@ -196,54 +317,86 @@ proc main {} {
     foreach process $processes {
         foreach temp $sweep_temps {
             foreach vddio $sweep_vddios {
-                set figures [lindex [dict get $results [list $process $temp [format %.2f $vddio]]] 0]
+                set key [list $process $temp [format %.2f $vddio]]
                 foreach side {n p} {
                     incr compared
-                    if {[dict get $figures count_$side] == int([sweep_value $core [list $process [expr {double($temp)}] [expr {double($vddio)}]] count_$side])} {
+                    set latched [expr {int([sweep_value $core [list $process [expr {double($temp)}] [expr {double($vddio)}]] count_$side])}]
+                    if {![dict exists $results $key]} {
+                        report "  count_$side at [join $key { }]: model did not run, core $latched"
+                    } elseif {[dict get $results $key count_$side] != $latched} {
+                        report "  count_$side at [join $key { }]: model [dict get $results $key count_$side], core $latched"
+                    } else {
                         incr agreed
                     }
                 }
             }
         }
     }
+    report "model count equal to doc/core_counts.csv at $agreed of $compared sweep conditions and sides"
 
-    # codes held at their typical values: the rate of that code at each point
-    set typical [lindex [dict get $results [list tt 27 3.30]] 0]
-    set held_n [dict get $typical ncode]
-    set held_p [dict get $typical pcode]
-
-    set channel [open $option(-out) w]
-    puts $channel "# generated by scripts/model_grid.tcl (make model-grid): model/espel_model.sv, parameters bilinear between the conditions of doc/det_sweep.csv (VS, schematic dc), doc/core_counts.csv (ratio, V0, trip, crossing, extracted core) and doc/driver_sweep.csv (rates in their logarithm, schematic driver); held codes Ncode $held_n and Pcode $held_p from the model at tt, 27 C, 3.3 V"
-    puts $channel "process,temp,vddio,count_n,count_p,ncode,pcode,rise_vns,fall_vns,rise_vns_held,fall_vns_held"
-    set worst [dict create]
+    # rates per process
+    set misses 0
+    report [format "%-3s %-11s %-26s %-26s %s" process case lowest highest "points outside 1.0 to 2.0 V/ns (rise, fall)"]
     foreach process $processes {
-        foreach temp $grid_temps {
-            foreach vddio $grid_vddios {
-                lassign [dict get $results [list $process $temp $vddio]] figures parameters
-                set rise_held [dict get $parameters rise_vns_$held_p]
-                set fall_held [dict get $parameters fall_vns_$held_n]
-                puts $channel [join [list $process $temp $vddio \
-                    {*}[lmap name {count_n count_p ncode pcode} {dict get $figures $name}] \
-                    [format %.4f [dict get $figures rise_vns]] [format %.4f [dict get $figures fall_vns]] \
-                    [format %.4f $rise_held] [format %.4f $fall_held]] ,]
-                foreach {kind values} [list compensated [list [dict get $figures rise_vns] [dict get $figures fall_vns]] held [list $rise_held $fall_held]] {
-                    foreach value $values {
-                        if {![dict exists $worst $process,$kind]} {
-                            dict set worst $process,$kind [list $value $value]
-                        }
-                        lassign [dict get $worst $process,$kind] low high
-                        dict set worst $process,$kind [list [expr {min($low, $value)}] [expr {max($high, $value)}]]
-                    }
-                }
+        foreach kind {compensated held} {
+            if {![dict exists $extremes $process $kind]} {
+                report [format "%-7s %-11s no rates" $process $kind]
+                continue
             }
+            set places [lmap end {low high} {
+                lassign [dict get $extremes $process $kind $end] value edge temp vddio
+                format "%.3f %s %d C %.2f V" $value $edge $temp $vddio
+            }]
+            set points 0
+            set edges {0 0}
+            if {[dict exists $outside $process $kind]} {
+                set points [dict size [dict get $outside $process $kind points]]
+                set edges [lmap edge {rise fall} {expr {[dict exists $outside $process $kind $edge] ? [dict get $outside $process $kind $edge] : 0}}]
+            }
+            if {$kind eq "compensated"} { incr misses $points }
+            report [format "%-3s %-11s %-26s %-26s %d of %d (%d, %d)" $process $kind {*}$places $points \
+                [expr {[llength $grid_temps] * [llength $grid_vddios]}] {*}$edges]
         }
     }
-    close $channel
-    puts "wrote $option(-out): $total points, model count equal to the core run's at $agreed of $compared sweep conditions"
+
+    # count against temperature at 3.3 V and against VDDIO at 27 C
+    report "count slopes, least squares over the grid / end points: per 10 K at 3.3 V, per 100 mV at 27 C"
     foreach process $processes {
-        puts [format "%-3s compensated %.3f to %.3f V/ns, codes held %.3f to %.3f V/ns" $process \
-            {*}[dict get $worst $process,compensated] {*}[dict get $worst $process,held]]
+        set line [format "%-3s" $process]
+        foreach side {n p} {
+            foreach {axis values unit} [list temp $grid_temps 10.0 vddio $grid_vddios 0.1] {
+                set xs {}
+                set ys {}
+                foreach value $values {
+                    set key [expr {$axis eq "temp" ? [list $process $value 3.30] : [list $process 27 $value]}]
+                    if {[dict exists $results $key]} {
+                        lappend xs $value
+                        lappend ys [dict get $results $key count_$side]
+                    }
+                }
+                if {[llength $xs] != [llength $values]} {
+                    append line "  count_$side/$axis: points missing"
+                    continue
+                }
+                set ends [expr {([lindex $ys end] - [lindex $ys 0]) / double([lindex $xs end] - [lindex $xs 0])}]
+                append line [format "  count_%s/%s %+.3f / %+.3f" $side $axis [expr {[slope $xs $ys] * $unit}] [expr {$ends * $unit}]]
+            }
+        }
+        report $line
     }
+    foreach process $processes {
+        set counts [lmap side {n p} {
+            set values [lmap key [dict keys $results [list $process * *]] {dict get $results $key count_$side}]
+            if {[llength $values] == 0} { continue }
+            format "count_%s %d to %d" $side [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]
+        }]
+        report "$process [join $counts {, }]"
+    }
+    report [format "run time %.0f s, %d jobs" [seconds_since $start] $option(-jobs)]
+    spill [file join $work summary.txt] $summary
+
+    if {[dict size $failed] || $held_n eq ""} { error "[dict size $failed] of $total model runs failed" }
+    if {$misses} { error "$misses compensated grid points outside 1.0 to 2.0 V/ns" }
 }
 
 if {[info script] eq $argv0} {

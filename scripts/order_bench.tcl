@@ -73,10 +73,9 @@ vrefp refp_s 0 {vref}
 rrefp refp_s vrefp 1k
 crefp vrefp 0 20p
 
-xctrl clk pd rstb cmpn cmpp gclk_l det_l hold_l clr_l share_l cnt_l ready
+xctrl clk pd rstb cmpn cmpp gclk_l det hold_l clr_l share_l cnt_l ready
 + n2 n1 n0 p2 p1 p0 vdd 0 espel_ctrl
 xbgclk gclk gclk_l vdd 0 sg13g2_buf_2
-xbdet det det_l vdd 0 sg13g2_buf_1
 xbhold hold hold_l vdd 0 sg13g2_buf_2
 xbclr clr clr_l vdd 0 sg13g2_buf_1
 xbshare share share_l vdd 0 sg13g2_buf_2

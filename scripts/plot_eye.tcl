@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/plot_eye.tcl ?-png FILE? ?-corners {tt ss}?
-# PRBS7 eyes at the 10 pF node from the prbs bench of signoff/espel.toml, 100 and 150 Mb/s
+# usage: tclsh scripts/plot_eye.tcl ?-png FILE? ?-corners {tt ss}? ?-rerun 1?
+# PRBS7 eyes at the 10 pF node from the prbs bench of signoff/espel.toml, 100 and 150 Mb/s;
+# -rerun 0 draws the last runs again
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts plot_lib.tcl]
@@ -38,11 +39,16 @@ proc eye_run {log} {
     return [list $bitrate $vio $reached [fold $times $load $bitrate $t_ref $first]]
 }
 
-proc main {png corners} {
+proc main {png corners rerun} {
     global root bitrates
     set panels {}
     foreach corner $corners {
-        set logs [plot::simulate signoff/espel.toml prbs $corner prbs_$corner 2 bitrate=[join $bitrates ,]]
+        if {$rerun} {
+            set at bitrate=[join $bitrates ,]
+            set logs [plot::simulate signoff/espel.toml prbs $corner prbs_$corner 2 $at]
+        } else {
+            set logs [plot::logs prbs prbs_$corner]
+        }
         set found [dict create]
         foreach log $logs {
             lassign [eye_run $log] bitrate vio reached data
@@ -63,7 +69,8 @@ proc main {png corners} {
 proc draw_eyes {png panels rows} {
     global bitrates
     set script "set terminal pngcairo noenhanced size 800,[expr {60 + 260 * $rows}] font \",9\"\nset output \"$png\"\n"
-    append script "set multiplot layout $rows,[llength $bitrates] title \"PRBS7 at the 10 pF node, whole circuit, extracted core\"\n"
+    set title "PRBS7 at the 10 pF node, whole circuit, extracted core, schematic driver"
+    append script "set multiplot layout $rows,[llength $bitrates] title \"$title\"\n"
     append script {
 set xrange [-0.5:1.5]
 set xtics 0.5
@@ -86,14 +93,16 @@ set ylabel "V"
 if {[info script] eq $argv0} {
     set png $root/doc/prbs7_eye.png
     set corners {tt ss}
+    set rerun 1
     foreach {key value} $argv {
         switch -- $key {
             -png { set png [file normalize $value] }
             -corners { set corners $value }
+            -rerun { set rerun [string is true -strict $value] }
             default { puts stderr "plot_eye: unknown option $key"; exit 1 }
         }
     }
-    if {[catch {main $png $corners} message]} {
+    if {[catch {main $png $corners $rerun} message]} {
         puts stderr "plot_eye: $message"
         exit 1
     }

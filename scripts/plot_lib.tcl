@@ -82,6 +82,13 @@ proc plot::config {} {
     return build/plots/plots.toml
 }
 
+# CPU seconds of every child that this process has waited for (Linux, 100 ticks a second)
+proc plot::children_cpu {} {
+    set text [plot::slurp /proc/[pid]/stat]
+    set fields [split [string trim [string range $text [expr {[string last ) $text] + 2}] end]]]
+    return [expr {([lindex $fields 13] + [lindex $fields 14]) / 100.0}]
+}
+
 # one signoff sim in its own folder under build/plots; returns the run logs it left
 proc plot::simulate {config bench corner folder jobs args} {
     variable root
@@ -91,9 +98,19 @@ proc plot::simulate {config bench corner folder jobs args} {
     set command [list signoff sim $config $bench --corner $corner -j $jobs --out build/plots/$folder]
     foreach value $args { lappend command --at $value }
     puts stderr "running $bench at $corner $args"
+    set started [clock milliseconds]
+    set cpu [plot::children_cpu]
     set status [catch {exec sh -c "cd '$root' && exec [join $command] > '$out.log' 2>&1"}]
+    puts stderr [format "%s at %s: %.0f s wall, %.0f s CPU, %d jobs" $bench $corner \
+        [expr {([clock milliseconds] - $started) / 1000.0}] [expr {[plot::children_cpu] - $cpu}] $jobs]
     if {$status} { error "signoff sim failed, see build/plots/$folder.log" }
-    set logs [lsort [glob -nocomplain [file join $out spec $bench * run.log]]]
+    return [plot::logs $bench $folder]
+}
+
+# run logs of an earlier plot::simulate, checked as it checks them
+proc plot::logs {bench folder} {
+    variable work
+    set logs [lsort [glob -nocomplain [file join $work $folder spec $bench * run.log]]]
     if {[llength $logs] == 0} { error "no run log under build/plots/$folder" }
     foreach log $logs {
         if {[regexp -nocase {timestep too small|simulation\(s\) aborted} [plot::slurp $log]]} {

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/plot_wake.tcl ?-png FILE? ?-corner tt?
-# one wake-up of the whole circuit on the extracted core, through signoff, drawn from its wrdata
+# usage: tclsh scripts/plot_wake.tcl ?-png FILE? ?-corner tt? ?-rerun 1?
+# the top bench's first wake-ups on the extracted core, through signoff, drawn from its wrdata;
+# -rerun 0 draws the last run again
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts plot_lib.tcl]
@@ -16,9 +17,13 @@ proc level_at {times values at} {
     error "no sample at $at s"
 }
 
-proc main {png corner} {
+proc main {png corner rerun} {
     global root names
-    set logs [plot::simulate [plot::config] wake $corner wake_$corner 1]
+    if {$rerun} {
+        set logs [plot::simulate [plot::config] wake $corner wake_$corner 1]
+    } else {
+        set logs [plot::logs wake wake_$corner]
+    }
     set folder [file dirname [lindex $logs 0]]
     set log [plot::slurp [lindex $logs 0]]
     set figures [dict create]
@@ -34,10 +39,9 @@ proc draw_wake {png corner folder figures} {
     set data [share_count::read_wrdata $folder/wake_wave.txt $names]
 
     set times [dict get $data time]
-    set start [expr {$t_pd_us * 1e-6}]
     set text ""
     for {set index 0} {$index < [llength $times]} {incr index} {
-        set row [list [format %.5f [expr {([lindex $times $index] - $start) * 1e6}]]]
+        set row [list [format %.5f [expr {[lindex $times $index] * 1e6}]]]
         foreach name $names { lappend row [lindex [dict get $data $name] $index] }
         append text [join $row] \n
     }
@@ -48,18 +52,19 @@ proc draw_wake {png corner folder figures} {
     foreach side {n p} {
         set at [expr {[dict get $figures t_cmp${side}_us] * 1e-6}]
         set level [level_at $times [dict get $data acc$side] [expr {$at - 2e-9}]]
-        append marks "[format %.5f [expr {($at - $start) * 1e6}]] $level\n"
+        append marks "[format %.5f [expr {$at * 1e6}]] $level\n"
     }
     plot::spill $plot::work/wake_${corner}_trip.dat $marks
 
-    set summary [format "count %d and %d shares, Ncode %d, Pcode %d, READY %.3f us after PD falls" \
-        [expr {int($count_n)}] [expr {int($count_p)}] [expr {int($ncode)}] [expr {int($pcode)}] $ready_us]
+    set summary [format "count %d and %d shares, Ncode %d, Pcode %d, READY %.3f us after PD falls at %.1f us" \
+        [expr {int($count_n)}] [expr {int($count_p)}] [expr {int($ncode)}] [expr {int($pcode)}] \
+        $ready_us $t_pd_us]
     set script [string map [list @DATA@ $plot::work/wake_$corner.dat @TRIP@ $plot::work/wake_${corner}_trip.dat \
         @PNG@ $png @CORNER@ $corner @SUMMARY@ $summary] {
-set terminal pngcairo noenhanced size 760,620 font ",9"
+set terminal pngcairo noenhanced size 900,620 font ",9"
 set output "@PNG@"
-set multiplot layout 3,1 title "wake-up at @CORNER@, whole circuit, extracted core: @SUMMARY@"
-set xrange [-0.1:1.05]
+set multiplot layout 3,1 title "whole circuit at @CORNER@, extracted core, schematic driver\n@SUMMARY@"
+set xrange [0.5:2.0]
 set grid
 set lmargin 9
 set rmargin 12
@@ -87,7 +92,7 @@ set ylabel "code"
 set yrange [-0.5:7.5]
 set ytics 1
 set format x "%g"
-set xlabel "time after PD falls (us)"
+set xlabel "time (us)"
 plot "@DATA@" using 1:10 with steps lw 2 lc rgb "#1f5fa8" title "Ncode", \
      "" using 1:11 with steps lw 2 dt 2 lc rgb "#c0392b" title "Pcode"
 unset multiplot
@@ -99,14 +104,16 @@ unset multiplot
 if {[info script] eq $argv0} {
     set png $root/doc/wake_tt.png
     set corner tt
+    set rerun 1
     foreach {key value} $argv {
         switch -- $key {
             -png { set png [file normalize $value] }
             -corner { set corner $value }
+            -rerun { set rerun [string is true -strict $value] }
             default { puts stderr "plot_wake: unknown option $key"; exit 1 }
         }
     }
-    if {[catch {main $png $corner} message]} {
+    if {[catch {main $png $corner $rerun} message]} {
         puts stderr "plot_wake: $message"
         exit 1
     }

@@ -21,7 +21,17 @@ yosys synth -top espel_ctrl -flatten -nofsm
 yosys dfflibmap -liberty $liberty -dont_use sg13g2_sdf*
 
 # gates
-yosys abc -liberty $liberty
+# The logic leaks through power-down at ff, 105 C, so ABC maps onto single-stage inverting cells.
+# The two-stage cells left out (and, or, a21o, o21a, the b-input gates) carry an output inverter
+# and leaked 10 to 16 nA apiece in that state, against 1 to 7 nA for most single-stage gates.
+# Leaving out xor, xnor and mux as well took another 20 nA off the whole logic.
+set two_stage {sg13g2_and* sg13g2_or* sg13g2_a21o_* sg13g2_o21a_* sg13g2_nand2b* sg13g2_nor2b*
+    sg13g2_nand3b* sg13g2_nor3b* sg13g2_mux* sg13g2_xor* sg13g2_xnor*}
+set dont_use {}
+foreach pattern $two_stage {
+    lappend dont_use -dont_use $pattern
+}
+yosys abc -liberty $liberty {*}$dont_use
 yosys opt_clean -purge
 
 # constants on tie cells, one buffer where two outputs would share a net

@@ -3,23 +3,18 @@
 + VDD VDDIO VSS
 
 * logic, bound to its rtl or gate view by the testbench
-xctrl CLK PD RESETB cmpn cmpp gclk_l det_en_l hold_l clr_l share_l cnt_l ready_l
-+ nc2_l nc1_l nc0_l pc2_l pc1_l pc0_l VDD VSS espel_ctrl
+xctrl CLK PD RESETB cmpn cmpp gclk_l det_en hold_l clr_l share_l cnt_l READY
++ NCODE2 NCODE1 NCODE0 PCODE2 PCODE1 PCODE0 VDD VSS espel_ctrl
 
-* output buffers of the logic; buf_1 where one level shifter or a pin is the load
+* buffers on the core's controls
+* det_en drives its level shifter (20 fF) and READY and the codes their level shifter and pin
+* straight from the logic, because a buffer on each of those eight nets leaked 10 nA through
+* power-down at ff, 105 C.
 xbgclk gclk gclk_l VDD VSS sg13g2_buf_2 $ phase generator over the core's width
-xbdet det_en det_en_l VDD VSS sg13g2_buf_1
 xbhold hold hold_l VDD VSS sg13g2_buf_2 $ four transmission gates in two detectors
 xbclr clr clr_l VDD VSS sg13g2_buf_1
 xbshare share share_l VDD VSS sg13g2_buf_2 $ as xbhold
 xbcnt cnt cnt_l VDD VSS sg13g2_buf_1
-xbready READY ready_l VDD VSS sg13g2_buf_1
-xbnc2 NCODE2 nc2_l VDD VSS sg13g2_buf_1
-xbnc1 NCODE1 nc1_l VDD VSS sg13g2_buf_1
-xbnc0 NCODE0 nc0_l VDD VSS sg13g2_buf_1
-xbpc2 PCODE2 pc2_l VDD VSS sg13g2_buf_1
-xbpc1 PCODE1 pc1_l VDD VSS sg13g2_buf_1
-xbpc0 PCODE0 pc0_l VDD VSS sg13g2_buf_1
 
 xcore enb hold clr share gclk cnt VREFN VREFP cmpn cmpp VDD VDDIO VSS espel_core
 
