@@ -5,7 +5,9 @@ espel whole circuit: wake-up, then one prbs7 sequence at the pad
 
 .param vref=0.55
 .param bitrate=100e6
-.param tbits=3.2u
+* the first bit 0.4 us after the latest READY of the corners (2.0 us, fs), since a bit sent
+* before READY finds the pad floating and lowers the reach
+.param tbits=2.4u
 .csparam bitrate={bitrate}
 .csparam tbits={tbits}
 

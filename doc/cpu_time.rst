@@ -84,3 +84,11 @@ average, 7 to 9 nA, moved by 2.5 nA. On the detection deck at tt the average mov
 156.85 uA and the run took 235 s in place of 514 s. A clean clone of commit 33dd62d, with these
 changes and with the model and flow benches added, took 1633 s of CI wall time on 8 cores (54 s
 for signoff/core.toml, 1522 s for signoff/espel.toml), within 30 minutes.
+
+The clean clone of commit f906c1c, which added the planted driver fault, took 2046 s of CI wall
+time (59 s for signoff/core.toml, 1925 s for signoff/espel.toml, of which 408 s were the faults),
+over the 30 minutes. The fault reruns the model bench at all five corners, four at a time, about
+230 s each. The model bench now starts its whole-circuit run first and runs the detector, core and
+driver runs beside it, and the PRBS deck sends its first bit at 2.4 us in place of 3.2 us, 0.4 us
+after the latest READY of its corners (2.0 us at fs), which cuts 0.8 us of idle simulation from
+each of its ten runs.

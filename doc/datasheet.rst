@@ -34,7 +34,8 @@ The detectors, both comparators and the phase generator form espel_core, which i
 Every whole-circuit testbench simulates the extracted espel_core and espel_comp. The level
 shifters, the pre-driver and the output stage have no layout and are simulated as schematics with
 estimated wire loads. The logic runs as RTL under ngspice's d_cosim with Icarus, except in the
-current testbenches, where it runs as its synthesised sg13g2 netlist in transistors.
+current testbenches, where it runs as its routed sg13g2 netlist in transistors, with every cell
+that the flow added.
 
 .. figure:: espel_core_layout.png
 
@@ -315,8 +316,9 @@ design. The sources are:
        shifters, pre-driver and output stage as schematics, and the logic as RTL under d_cosim.
        Signoff's own table calls these figures "on the schematic", because the driver chain has
        no layout.
-   * - extracted core, schematic driver, synthesised logic
-     - As above, with the logic as its synthesised sg13g2 netlist in transistors
+   * - extracted core, schematic driver, routed logic
+     - As above, with the logic as its routed sg13g2 netlist in transistors, clock tree and fanout
+       buffers included, and the extracted wire load of CLK
    * - extracted core, schematic level shifter
      - espel_core extracted, with the schematic level shifter on its stack enable, and with the
        logic as RTL under d_cosim for the code rows
@@ -396,16 +398,16 @@ design. The sources are:
      - extracted core, schematic driver
    * - powerdown_current
      - at most 2 uA
-     - 1.911 uA (0.005 to 1.911)
+     - 1.760 uA (0.005 to 1.760)
      - ff
-     - 0.089 uA (4.4 percent)
-     - extracted core, schematic driver, synthesised logic
+     - 0.240 uA (12.0 percent)
+     - extracted core, schematic driver, routed logic
    * - detection_current
      - at most 200 uA
-     - 168.2 uA
+     - 169.8 uA
      - tt
-     - 31.8 uA
-     - extracted core, schematic driver, synthesised logic
+     - 30.2 uA
+     - extracted core, schematic driver, routed logic
    * - codes_ordered (violations)
      - at most 0
      - 0
@@ -426,16 +428,16 @@ design. The sources are:
      - extracted comparator
    * - model_agreement
      - at most 10 percent
-     - 0.637 percent (0.278 to 0.637)
+     - 0.664 percent (0.278 to 0.664)
      - ss
-     - 9.36 points
+     - 9.34 points
      - model against extracted core, schematic driver
    * - logic_bench (failures)
      - at most 0
      - 0
      - RTL
      - met
-     - RTL
+     - RTL inside the model
    * - logic_reset (unknown outputs)
      - at most 0
      - 0
@@ -444,15 +446,15 @@ design. The sources are:
      - RTL
    * - flow_setup_slack
      - at least 0 ns
-     - 9.465 ns
+     - 9.219 ns
      - slow corner
-     - 9.465 ns
+     - 9.219 ns
      - routed logic
    * - flow_hold_slack
      - at least 0 ns
-     - 0.125 ns
+     - 0.114 ns
      - fast corner
-     - 0.125 ns
+     - 0.114 ns
      - routed logic
    * - flow_violations
      - at most 0
@@ -533,18 +535,7 @@ three edge-rate conditions of least margin (extracted core, schematic driver, de
 commit adccc09). Every sample stayed inside the window, and the worst was 1.175 V/ns at fs, 105 C,
 VDDIO 3.6 V, as the mismatch note gives in its section "Edge rate".
 
-These items are not done and stand on the pending list:
-
-- An earlier routed logic netlist gave 2.291 uA of power-down current at ff and 105 C, over the
-  2 uA limit (``signoff sim signoff/espel.toml powerdown --corner ff``, extracted core, schematic
-  driver, routed logic), as the logic flow note gives in its section "Power-down on the routed
-  netlist". The powerdown testbench still runs the synthesised netlist, which gives the 1.911 uA
-  above.
-- ``make model-grid`` has been written but not run, so the model's edge rates over temperature and
-  VDDIO (doc/edge_grid.png) and their record are missing.
-- The self-checking logic testbench drives espel_ctrl with its own stand-in comparators and not
-  inside the model.
-- No planted circuit fault moves a figure of the model yet.
+The pending list is empty: every row of the specification is built, and every binding row is met.
 
 Count and its sensitivity
 -------------------------
@@ -624,7 +615,7 @@ Plots
    RTL. The stimulus is that of the top testbench: PD falls at 0.6 us, rises at 1.05 us during
    counting and falls again at 1.2 us. The circles mark each side's first comparator decision in
    the full wake-up. Run: ``signoff sim build/plots/plots.toml wake --corner tt`` through
-   ``make plots``, with the design files of commit 33dd62d, 114 s of wall time and 108 s of CPU
+   ``make plots``, with the design files of commit f906c1c, 153 s of wall time and 153 s of CPU
    time.
 
 In the full wake-up the stacks are enabled, Ca is held at VREF (0.55 V) until its share with Cd
@@ -668,8 +659,10 @@ The least share of swing reached within a bit was 100.00 percent at 100 Mb/s and
 
    Rising and falling edge rates of the model over temperature at VDDIO 3.0 and 3.6 V at every
    process corner, with the codes that the model detects (solid) and with the tt codes held
-   (dashed), from ``make model-grid`` (model). The run is to be named here once its record is
-   committed.
+   (dashed), from one ``make model-grid`` run (model, parameters interpolated from the committed
+   transistor sweeps), recorded in doc/model_grid.csv and in the model note's section "Long
+   records". With the detected codes all 2015 points lie inside 1.0 to 2.0 V/ns, and with the tt
+   codes held 152 lie outside.
 
 ``make plots`` (mk/plots.mk) draws wake_tt.png, prbs7_eye.png, core_counts.png and vth_shift.png
 with gnuplot from runs under build/plots, which are not committed. The whole-circuit and detector
@@ -698,7 +691,8 @@ run again without simulating.
      - ``signoff sim build/plots/plots.toml vth --corner tt``
    * - edge_grid.png
      - ``make model-grid``, not part of ``make plots``
-     - the model over temperature and VDDIO, not run yet
+     - the model over temperature and VDDIO, from the committed sweeps (scripts/model_grid.tcl,
+       scripts/plot_grid.tcl)
    * - espel_core_layout.png
      - scripts/layout_png.py (``make layout-png``)
      - none, drawn from the GDS of ``make layout``

@@ -93,9 +93,9 @@ to R14. The last column names the test or run that covers the case in this relea
        (clock-tree, port and hold buffers).
      - degrading
      - The powerdown bench must run on the routed netlist once the flow exists.
-     - Open: the routed netlist (make flow) gave 2.291 uA at ff, 105 C in signoff sim powerdown,
-       over the 2 uA limit, so the bench still runs the synthesised netlist and the miss is on
-       the pending list (doc/flow.rst).
+     - The powerdown bench runs the routed netlist (make flow) with every added cell and the
+       wire load on CLK, at every corner. The first routed netlist gave 2.291 uA at ff, 105 C,
+       and the logic was made to leak less (doc/failures.rst).
    * - S4
      - Encoder tables fitted to schematic counts can put a boundary where the extracted core
        counts one less, which moves the edge rate out of its window unseen.
@@ -121,8 +121,8 @@ to R14. The last column names the test or run that covers the case in this relea
      - The clock gate is one instantiated cell and the tree is built on the gated net.
      - The clock gate is one sg13g2_and2_1 (the kit's integrated clock gate toggles inside
        through power-down), the synthesis script and the flow bench fail if any other cell loads
-       CLK, and rows flow_setup_slack, flow_hold_slack and flow_violations. The routed netlist's
-       power-down miss is under S3.
+       CLK, and rows flow_setup_slack, flow_hold_slack and flow_violations. Power-down on the
+       routed netlist is under S3.
    * - R12
      - ss, tt and ff at 27 C lay 0.9 and 0.6 count apart, so their order rested on where an
        integer fell.

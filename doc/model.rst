@@ -190,9 +190,34 @@ The model's parameters in the same runs:
 A bench run took 160 to 190 s of CPU time (/usr/bin/time around signoff sim, one ngspice thread,
 three corners at once on this design machine): about 2 s for the DC run, 42 to 49 s for the core
 run, 27 s for the eight driver runs, under 1 s for the model and 89 to 110 s for the whole circuit.
+The whole-circuit run now starts first and runs beside the others, which need no result of it. At
+tt with a PRBS run beside it, the bench took 134 s of wall time and 256 s of CPU time, against
+about 230 s of wall time for each corner in the clean-clone CI run of commit f906c1c, where the
+planted driver fault reran the bench at all five corners, four at a time, in 407 s.
 
 ``make model-bench MODEL_CORNER=tt`` runs the bench outside CI, and mk/model.mk also builds the
 model's image (``make model``).
+
+The planted fault driver_leg_width_slip types one NMOS leg of the Ncode bit 1 group 62u wide in
+place of 6.2u. The model takes the faster falling rate of code 2 from the driver bench, and at tt
+(``signoff sim signoff/espel.toml model --corner tt`` on a patched copy) its edge was 2.639 V/ns
+against 2.618 V/ns for the transistors, so row model_edge_rate fails while model_agreement holds
+at 0.81 percent. signoff run plants it as a [[fault]] of signoff/espel.toml.
+
+Logic testbench
+---------------
+
+verif/tb_espel_ctrl.sv runs espel_ctrl inside the model, so the counts that it checks come from
+the model's own accumulators and comparators. Before each wake-up it sets the detector parameters
+of each side (VS, ratio, V0, Da, Db and trip) to one of five sets: close to the model's tt, ss and
+ff parameters, one without level offsets, and one whose trip lies below V0. The trip is either the
+set's own or placed halfway between the levels around a target share. The testbench works out
+the expected count from the recursion above and the code from the encoder tables, and checks the
+control sequence, READY, the clock gate and the codes in 27 cases (24 whole wake-ups, two cut
+short by PD, one reset during the count), with every code from 0 to 7 on both sides. The
+model's remaining plusargs come from verif/tb_espel_ctrl.plusargs, which scripts/icarus_bench.tcl
+passes to vvp. The reset test (verif/tb_reset.sv) still drives the bare logic with its own
+strobed comparator levels.
 
 Long records
 ------------

@@ -375,6 +375,25 @@ proc run_model {image folder parameters} {
     return $log
 }
 
+# an ngspice run in the background, and its end
+proc start_simulation {folder text} {
+    file mkdir $folder
+    spill [file join $folder run.sp] $text
+    return [open [list |sh -c "cd '$folder' && exec ngspice -b run.sp > run.log 2>&1"] r]
+}
+
+proc finish_simulation {folder channel} {
+    read $channel
+    if {[catch {close $channel}]} {
+        error "ngspice failed, see $folder/run.log"
+    }
+    set log [slurp [file join $folder run.log]]
+    if {[regexp -nocase {timestep too small|simulation\(s\) aborted} $log]} {
+        error "transient aborted, see $folder/run.log"
+    }
+    return $log
+}
+
 proc seconds_since {start} {
     return [expr {([clock milliseconds] - $start) / 1000.0}]
 }
@@ -396,6 +415,10 @@ proc run_bench {} {
     if {[catch {exec iverilog -g2012 -s espel_ctrl_cosim -o $image $root/rtl/espel_ctrl_cosim.sv {*}[logic_sources] 2>@1} message]} {
         error "logic compile failed: $message"
     }
+
+    # the whole circuit runs beside the block benches, whose parameters the model needs first
+    set whole_start [clock milliseconds]
+    set ::whole_run [start_simulation $dir/whole [whole_deck $header $netlist $image]]
 
     # detectors at dc
     set start [clock milliseconds]
@@ -438,9 +461,10 @@ proc run_bench {} {
     lappend times model [seconds_since $start]
 
     # whole circuit
-    set start [clock milliseconds]
-    set transistors [run_figures [simulate $dir/whole [whole_deck $header $netlist $image]]]
-    lappend times whole [seconds_since $start]
+    set channel $::whole_run
+    unset ::whole_run
+    set transistors [run_figures [finish_simulation $dir/whole $channel]]
+    lappend times whole [seconds_since $whole_start]
 
     # parameters
     puts "model parameters at $env(SIGNOFF_CORNER) ($process, $env(SIGNOFF_TEMP) C, VDD $env(SIGNOFF_VDD) V, VDDIO $vddio V)"
@@ -478,6 +502,9 @@ proc run_bench {} {
 if {[info script] eq $argv0} {
     if {[catch run_bench message]} {
         puts "model_bench: $message"
+        if {[info exists ::whole_run]} {
+            catch {exec kill {*}[pid $::whole_run]}
+        }
         exit 1
     }
 }

@@ -48,45 +48,51 @@ a timed real-number model of the whole macro around the logic's own RTL (doc/mod
 ## Results
 
 The figures come from `signoff run` on signoff/core.toml and signoff/espel.toml in a clean clone of
-commit 33dd62d (CI wall time 1633 s, "104 passed, 0 failed", SIGNOFF PASS on both). Every bench simulates the extracted
-espel_core and the extracted espel_comp, with the level shifters, pre-driver and output stage as
-schematics with estimated wire loads, so each figure below that involves the core is labelled
-extracted. Rows at every corner also run at -40 and 105 C and at VDDIO 3.0 and 3.6 V.
+commit CIHASH (CI wall time CIWALL s, "104 passed, 0 failed", SIGNOFF PASS on both). The
+whole-circuit benches simulate the extracted espel_core and espel_comp with the level shifters,
+pre-driver and output stage as schematics with estimated wire loads ("extracted core, schematic
+driver"); the powerdown and detection benches run the logic as its routed netlist in transistors.
+Rows at every corner also run at -40 and 105 C and at VDDIO 3.0 and 3.6 V.
 
 | row | limit | worst | unit | where | range | source | status |
 |---|---|---|---|---|---|---|---|
-| function_typical (faults) | at most 0 | 0 | | tt | 0 | extracted | met |
-| function (faults) | at most 0 | 0 | | every corner | 0 | extracted | met |
-| edge_rate | 1.0 to 2.0 | 1.188 | V/ns | fs, 105 C, 3.6 V | 1.188 to 1.664 | extracted | met, 18.8 % margin |
-| edge_rate_tight (stretch) | 1.2 to 1.8 | 1.188 | V/ns | fs, 105 C, 3.6 V | 1.188 to 1.664 | extracted | missed, 1 of 20 outside |
-| ready_time | at most 2.0 | 1.001 | us | ss, 105 C, 3.0 V | | extracted | met |
-| accumulator_low | at least 0.4 | 0.416 | V | ss, -40 C, 3.0 V | | extracted | met |
-| accumulator_high | at most 0.9 | 0.614 | V | sf, 105 C, 3.6 V | 0.552 to 0.614 | extracted | met |
-| prbs7_100 | at least 90 | 100 | % | every corner | 100 | extracted | met |
-| prbs7_150 (stretch) | at least 90 | 99.95 | % | ff | 99.95 to 99.99 | extracted | met |
-| powerdown_current | at most 2 | 1.911 | uA | ff | | extracted core, synthesised logic | met, 89 nA margin; routed logic 2.291 uA (pending) |
-| detection_current | at most 200 | 168.2 | uA | tt | | extracted | met |
-| codes_ordered | at most 0 | 0 | | five processes at 27 C | | extracted | met |
-| process_gap (own row) | at least 1 | 2.017 | shares | five processes at 27 C | | extracted | met |
-| detector_startup (core) | at most 100 | 9.80 | ns | ss | 4.19 to 9.80 | extracted | met |
-| stack_headroom (own row) | at least 0 | 315 | mV | ss | 315 to 361 | extracted | met |
+| function_typical (faults) | at most 0 | 0 | | tt | 0 | extracted core, schematic driver | met |
+| function (faults) | at most 0 | 0 | | every corner | 0 | extracted core, schematic driver | met |
+| edge_rate | 1.0 to 2.0 | 1.188 | V/ns | fs, 105 C, 3.6 V | 1.188 to 1.664 | extracted core, schematic driver | met, 18.8 % margin |
+| edge_rate_tight (stretch) | 1.2 to 1.8 | 1.188 | V/ns | fs, 105 C, 3.6 V | 1.188 to 1.664 | extracted core, schematic driver | missed, 1 of 20 outside |
+| ready_time | at most 2.0 | 1.001 | us | ss, 105 C, 3.0 V | 0.601 to 1.001 | extracted core, schematic driver | met |
+| accumulator_low | at least 0.4 | 0.416 | V | ss, -40 C, 3.0 V | 0.416 to 0.432 | extracted core, schematic driver | met |
+| accumulator_high | at most 0.9 | 0.614 | V | sf, 105 C, 3.6 V | 0.552 to 0.614 | extracted core, schematic driver | met |
+| prbs7_100 | at least 90 | PRBS100 | % | every corner | PRBS100 | extracted core, schematic driver | met |
+| prbs7_150 (stretch) | at least 90 | PRBS150 | % | PRBS150AT | PRBS150R | extracted core, schematic driver | met |
+| powerdown_current | at most 2 | 1.760 | uA | ff | 0.005 to 1.760 | extracted core, schematic driver, routed logic | met, 240 nA margin |
+| detection_current | at most 200 | 169.8 | uA | tt | | extracted core, schematic driver, routed logic | met |
+| codes_ordered | at most 0 | 0 | | five processes at 27 C | | extracted core, schematic level shifter | met |
+| process_gap (own row) | at least 1 | 2.017 | shares | five processes at 27 C | | extracted core, schematic level shifter | met |
+| detector_startup (core) | at most 100 | 9.80 | ns | ss | 4.19 to 9.80 | extracted core, schematic level shifter | met |
+| stack_headroom (own row) | at least 0 | 315 | mV | ss | 315 to 361 | extracted core, schematic level shifter | met |
 | comparator_offset | sigma at most 5 | 1.93 | mV | tt, 20 seeds | | extracted comparator | met |
-| logic_bench | at most 0 | 0 | | RTL | | RTL | met |
+| logic_bench | at most 0 | 0 | | RTL inside the model | | RTL | met |
 | logic_reset | at most 0 | 0 | | RTL | | RTL | met |
-| model_agreement | at most 10 | 0.637 | % | ss | | model against extracted core | met |
-| model_edge_rate (own row) | 1.0 to 2.0 | 1.255 | V/ns | ff | | model | met |
-| flow_setup_slack | at least 0 | 9.465 | ns | slow | | routed logic | met |
-| flow_hold_slack | at least 0 | 0.125 | ns | fast | | routed logic | met |
+| model_agreement | at most 10 | 0.664 | % | ss | 0.278 to 0.664 | model against extracted core, schematic driver | met |
+| model_edge_rate (own row) | 1.0 to 2.0 | 1.255 | V/ns | ff | 1.255 to 1.558 | model | met |
+| flow_setup_slack | at least 0 | 9.219 | ns | slow | | routed logic | met |
+| flow_hold_slack | at least 0 | 0.114 | ns | fast | | routed logic | met |
 | flow_violations | at most 0 | 0 | | | | routed logic | met |
 
 signoff/core.toml also passes DRC (no violation) and LVS (352 devices and 13 ports match) on the
-drawn core, and both of its planted faults are caught. In the model bench at tt (same CI run) the
-whole circuit counts 12 shares on the NMOS side and 13 on the PMOS side, latches Ncode 2 and
-Pcode 3, READY rises 0.70 us after PD falls, and the edges are 1.54 V/ns rising and 1.37 V/ns
-falling. The NMOS level after share 12 lies under 1 mV above the threshold at tt, so a run with a
-coarser time step can latch 13 and Ncode 3 there (doc/model.rst). Outside CI, 18 mismatch samples at the three
-conditions of least margin stay between 1.175 and 1.701 V/ns (doc/mismatch.rst). Every figure that
-is not met, and every part not built yet, is listed in signoff/pending.
+drawn core. The four planted faults are caught: two in the core's schematic and layout script
+(LVS), an off-by-one encoder compare (logic bench) and a driver leg typed ten times too wide (row
+model_edge_rate, 2.639 V/ns at tt). In the model bench at tt (same CI run) the whole circuit counts
+12 shares on the NMOS side and 13 on the PMOS side, latches Ncode 2 and Pcode 3, READY rises
+0.70 us after PD falls, and the edges are 1.54 V/ns rising and 1.37 V/ns falling. The NMOS level
+after share 12 lies under 1 mV above the threshold at tt, so a run with another time step or
+another history before the wake-up can latch 13 and Ncode 3 there (doc/model.rst). Outside CI,
+18 mismatch samples at the three conditions of least margin stay between 1.175 and 1.701 V/ns
+(doc/mismatch.rst), and the model over a dense grid of temperature and VDDIO keeps every point
+inside 1.0 to 2.0 V/ns with the codes it detects, where 152 of 2015 points fall outside with the
+tt codes held (doc/model.rst). signoff/pending is empty: every row is built and every binding row
+is met.
 
 ## Use
 
@@ -117,11 +123,12 @@ condition (after `signoff extract signoff/core.toml espel_core`), `tclsh scripts
 mismatch samples and the crossings of the specification's ranges. `make layout-png` draws the
 layout pictures, `make plots` the datasheet's plots, `make model-bench MODEL_CORNER=ss` runs the
 model against the transistors at one corner, and `make model-grid` runs the model over a dense
-grid of temperature and VDDIO (written, not yet run).
+grid of temperature and VDDIO at every process and draws doc/edge_grid.png (record in
+doc/model_grid.csv and doc/model.rst).
 
 ## Documents
 
-doc/datasheet.rst is the reference manual of the macro (a first draft). doc/detector.rst gives the
+doc/datasheet.rst is the reference manual of the macro. doc/detector.rst gives the
 detector design, its sweep and the encoder fit, doc/layout.rst the drawn core, doc/model.rst the
 model, doc/flow.rst the logic's flow, doc/mismatch.rst and doc/crossings.rst the runs outside CI, doc/design_review.rst the review
 of the plan, doc/failures.rst the design failures met and their fixes, and doc/cpu_time.rst the CPU
