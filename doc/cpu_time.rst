@@ -92,3 +92,10 @@ over the 30 minutes. The fault reruns the model bench at all five corners, four 
 driver runs beside it, and the PRBS deck sends its first bit at 2.4 us in place of 3.2 us, 0.4 us
 after the latest READY of its corners (2.0 us at fs), which cuts 0.8 us of idle simulation from
 each of its ten runs.
+
+The clean clone of commit 7671339, with both changes, took 2150 s of CI wall time (75 s for
+signoff/core.toml, 1993 s for signoff/espel.toml, of which 265 s were the faults), still over the
+30 minutes. Its figures equal those of the run of f906c1c. The top bench's runs took 208 to 333 s
+each, against 168 to 231 s in the run of f906c1c on the same decks, so the machine ran slower
+during it, and the model bench took 159 to 189 s for its whole-circuit run. Bringing CI inside 30
+minutes is not done.

@@ -296,7 +296,7 @@ Electrical characteristics
 --------------------------
 
 Unless another run is named, every figure of this section comes from the clean-clone CI run of
-commit 33dd62d (1633 s of wall time), in which ``signoff run signoff/espel.toml`` and
+commit 7671339 (2150 s of wall time), in which ``signoff run signoff/espel.toml`` and
 ``signoff run signoff/core.toml`` both gave SIGNOFF PASS.
 
 The worst figure is the one nearest its limit over every corner and condition of the row, with the
@@ -535,7 +535,8 @@ three edge-rate conditions of least margin (extracted core, schematic driver, de
 commit adccc09). Every sample stayed inside the window, and the worst was 1.175 V/ns at fs, 105 C,
 VDDIO 3.6 V, as the mismatch note gives in its section "Edge rate".
 
-The pending list is empty: every row of the specification is built, and every binding row is met.
+Every row of the specification is built, and every binding row is met. The pending list holds
+one item of the project's own, a CI run longer than 30 minutes.
 
 Count and its sensitivity
 -------------------------

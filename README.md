@@ -48,7 +48,7 @@ a timed real-number model of the whole macro around the logic's own RTL (doc/mod
 ## Results
 
 The figures come from `signoff run` on signoff/core.toml and signoff/espel.toml in a clean clone of
-commit CIHASH (CI wall time CIWALL s, "104 passed, 0 failed", SIGNOFF PASS on both). The
+commit 7671339 (CI wall time 2150 s, "104 passed, 0 failed", SIGNOFF PASS on both), over the 30-minute target (doc/cpu_time.rst). The
 whole-circuit benches simulate the extracted espel_core and espel_comp with the level shifters,
 pre-driver and output stage as schematics with estimated wire loads ("extracted core, schematic
 driver"); the powerdown and detection benches run the logic as its routed netlist in transistors.
@@ -63,8 +63,8 @@ Rows at every corner also run at -40 and 105 C and at VDDIO 3.0 and 3.6 V.
 | ready_time | at most 2.0 | 1.001 | us | ss, 105 C, 3.0 V | 0.601 to 1.001 | extracted core, schematic driver | met |
 | accumulator_low | at least 0.4 | 0.416 | V | ss, -40 C, 3.0 V | 0.416 to 0.432 | extracted core, schematic driver | met |
 | accumulator_high | at most 0.9 | 0.614 | V | sf, 105 C, 3.6 V | 0.552 to 0.614 | extracted core, schematic driver | met |
-| prbs7_100 | at least 90 | PRBS100 | % | every corner | PRBS100 | extracted core, schematic driver | met |
-| prbs7_150 (stretch) | at least 90 | PRBS150 | % | PRBS150AT | PRBS150R | extracted core, schematic driver | met |
+| prbs7_100 | at least 90 | 100 | % | every corner | 100 | extracted core, schematic driver | met |
+| prbs7_150 (stretch) | at least 90 | 99.95 | % | ff | 99.95 to 99.99 | extracted core, schematic driver | met |
 | powerdown_current | at most 2 | 1.760 | uA | ff | 0.005 to 1.760 | extracted core, schematic driver, routed logic | met, 240 nA margin |
 | detection_current | at most 200 | 169.8 | uA | tt | | extracted core, schematic driver, routed logic | met |
 | codes_ordered | at most 0 | 0 | | five processes at 27 C | | extracted core, schematic level shifter | met |
@@ -91,8 +91,8 @@ another history before the wake-up can latch 13 and Ncode 3 there (doc/model.rst
 18 mismatch samples at the three conditions of least margin stay between 1.175 and 1.701 V/ns
 (doc/mismatch.rst), and the model over a dense grid of temperature and VDDIO keeps every point
 inside 1.0 to 2.0 V/ns with the codes it detects, where 152 of 2015 points fall outside with the
-tt codes held (doc/model.rst). signoff/pending is empty: every row is built and every binding row
-is met.
+tt codes held (doc/model.rst). Every row is built and every binding row is met. signoff/pending
+holds one row of the project's own: CI takes longer than 30 minutes.
 
 ## Use
 
