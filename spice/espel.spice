@@ -12,9 +12,9 @@ xctrl CLK PD RESETB cmpn cmpp gclk_l det_en hold_l clr_l share_l cnt_l READY
 * power-down at ff, 105 C.
 xbgclk gclk gclk_l VDD VSS sg13g2_buf_2 $ phase generator over the core's width
 xbhold hold hold_l VDD VSS sg13g2_buf_2 $ four transmission gates in two detectors
-xbclr clr clr_l VDD VSS sg13g2_buf_1
+xbclr clr clr_l VDD VSS sg13g2_buf_1 $ one minimum clear switch in each detector, across the core
 xbshare share share_l VDD VSS sg13g2_buf_2 $ as xbhold
-xbcnt cnt cnt_l VDD VSS sg13g2_buf_1
+xbcnt cnt cnt_l VDD VSS sg13g2_buf_1 $ the input of the phase generator's enable latch, two minimum pass devices
 
 xcore enb hold clr share gclk cnt VREFN VREFP cmpn cmpp VDD VDDIO VSS espel_core
 
