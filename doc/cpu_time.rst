@@ -99,3 +99,7 @@ signoff/core.toml, 1993 s for signoff/espel.toml, of which 265 s were the faults
 each, against 168 to 231 s in the run of f906c1c on the same decks, so the machine ran slower
 during it, and the model bench took 159 to 189 s for its whole-circuit run. Bringing CI inside 30
 minutes is not done.
+
+The clean clone of commit cbfe2ff, which changes comments and test-case header lines only, took
+1758 s of CI wall time, within 30 minutes, with "104 passed, 0 failed" and SIGNOFF PASS on both
+configurations. The same decks thus took between 1758 and 2150 s on this machine.

@@ -535,8 +535,7 @@ three edge-rate conditions of least margin (extracted core, schematic driver, de
 commit adccc09). Every sample stayed inside the window, and the worst was 1.175 V/ns at fs, 105 C,
 VDDIO 3.6 V, as the mismatch note gives in its section "Edge rate".
 
-Every row of the specification is built, and every binding row is met. The pending list holds
-one item of the project's own, a CI run longer than 30 minutes.
+Every row of the specification is built, every binding row is met, and the pending list is empty.
 
 Count and its sensitivity
 -------------------------

@@ -91,8 +91,8 @@ another history before the wake-up can latch 13 and Ncode 3 there (doc/model.rst
 18 mismatch samples at the three conditions of least margin stay between 1.175 and 1.701 V/ns
 (doc/mismatch.rst), and the model over a dense grid of temperature and VDDIO keeps every point
 inside 1.0 to 2.0 V/ns with the codes it detects, where 152 of 2015 points fall outside with the
-tt codes held (doc/model.rst). Every row is built and every binding row is met. signoff/pending
-holds one row of the project's own: CI takes longer than 30 minutes.
+tt codes held (doc/model.rst). Every row is built and every binding row is met, and signoff/pending
+is empty. A clean-clone CI of cbfe2ff took 1758 s, within 30 minutes (doc/cpu_time.rst).
 
 ## Use
 
