@@ -41,21 +41,11 @@ xlsp1 p1 pc1 pc1b vdd vddio 0 espel_ls
 xlsp2 p2 pc2 pc2b vdd vddio 0 espel_ls
 
 * pre-driver and output stage
-xpre d oeh nc0 nc1 nc2 pc0 pc1 pc2 pgb pg0 pg1 pg2 ngb ng0 ng1 ng2 vddio 0 espel_predrv
-xout pgb pg0 pg1 pg2 ngb ng0 ng1 ng2 pad vddio 0 espel_out
+xdrv d oeh nc0 nc1 nc2 pc0 pc1 pc2 pad vddio 0 espel_drv
 
-* wiring estimates, as at the top level
+* wiring between cells, as at the top level
 cwd d 0 20f
 cwoe oeh 0 20f
-cwpgb pgb 0 30f
-cwpg0 pg0 0 15f
-cwpg1 pg1 0 20f
-cwpg2 pg2 0 30f
-cwngb ngb 0 30f
-cwng0 ng0 0 15f
-cwng1 ng1 0 20f
-cwng2 ng2 0 30f
-cwpad pad 0 150f
 
 * pad load
 cpad pad 0 2p

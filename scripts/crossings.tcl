@@ -15,7 +15,7 @@ set crossings {
 
 # block: deck, cells, figures
 set blocks {
-    driver {benches/driver.sp {espel_ls espel_predrv espel_out}
+    driver {benches/driver.sp {espel_ls espel_drv}
         {rise_vns_4 fall_vns_4 rise_vns_0 fall_vns_0 rise_vns_7 fall_vns_7}}
     comparator {benches/offset.sp espel_comp offset_mv}
     core {benches/startup.sp {espel_core espel_ls} {settle_ns vs_margin_mv vs_n_v vs_p_v}}

@@ -50,7 +50,7 @@ set title [lindex $bench 0]
 set body [join [lrange $bench 1 end] \n]
 
 set cells {}
-foreach cell {espel_ls espel_predrv espel_out} {
+foreach cell {espel_ls espel_predrv espel_out espel_drv} {
     lappend cells ".include [file join $root spice $cell.spice]"
 }
 

@@ -29,11 +29,9 @@ xlsp0 PCODE0 pc0_h pc0b_h VDD VDDIO VSS espel_ls
 xlsp1 PCODE1 pc1_h pc1b_h VDD VDDIO VSS espel_ls
 xlsp2 PCODE2 pc2_h pc2b_h VDD VDDIO VSS espel_ls
 
-xpredrv dout_h oe_h nc0_h nc1_h nc2_h pc0_h pc1_h pc2_h pgb pg0 pg1 pg2 ngb ng0 ng1 ng2
-+ VDDIO VSS espel_predrv
-xout pgb pg0 pg1 pg2 ngb ng0 ng1 ng2 PAD VDDIO VSS espel_out
+xdrv dout_h oe_h nc0_h nc1_h nc2_h pc0_h pc1_h pc2_h PAD VDDIO VSS espel_drv
 
-* wiring estimates
+* wiring estimates between cells; the gate and pad wires of the driver come with its extraction
 cgclk gclk VSS 15f
 chold hold VSS 15f
 cclr clr VSS 10f
@@ -44,13 +42,4 @@ ccmpn cmpn VSS 10f
 ccmpp cmpp VSS 10f
 cdout dout_h VSS 20f
 coe oe_h VSS 20f
-cpgb pgb VSS 30f
-cpg0 pg0 VSS 15f
-cpg1 pg1 VSS 20f
-cpg2 pg2 VSS 30f
-cngb ngb VSS 30f
-cng0 ng0 VSS 15f
-cng1 ng1 VSS 20f
-cng2 ng2 VSS 30f
-cpad PAD VSS 150f
 .ends espel
