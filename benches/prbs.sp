@@ -5,9 +5,9 @@ espel whole circuit: wake-up, then one prbs7 sequence at the pad
 
 .param vref=0.55
 .param bitrate=100e6
-* the first bit 0.4 us after the latest READY of the corners (2.0 us, fs), since a bit sent
+* the first bit 0.4 us after the latest READY of the corners (1.7 us, fs), since a bit sent
 * before READY finds the pad floating and lowers the reach
-.param tbits=2.4u
+.param tbits=2.1u
 .csparam bitrate={bitrate}
 .csparam tbits={tbits}
 
@@ -15,7 +15,7 @@ vvddio vddio 0 pwl(0 0 0.2u {vddio})
 vvdd vdd 0 pwl(0 0 0.3u 0 0.4u {vdd})
 vrstb rstb_s 0 pwl(0 0 0.6u 0 0.6002u {vdd})
 rrstb rstb_s rstb 200
-vpd pd_s 0 pwl(0 0 0.3u 0 0.4u {vdd} 1.0u {vdd} 1.0002u 0)
+vpd pd_s 0 pwl(0 0 0.3u 0 0.4u {vdd} 0.7u {vdd} 0.7002u 0)
 rpd pd_s pd 200
 vclk clk_s 0 pulse(0 {vdd} 0.5u 200p 200p 24.8n 50n)
 rclk clk_s clk 200

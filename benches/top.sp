@@ -13,12 +13,12 @@ vvdd vdd 0 pwl(0 0 0.25u 0 0.35u {vdd})
 vrstb rstb_s 0 pwl(0 0 0.45u 0 0.4502u {vdd})
 rrstb rstb_s rstb 200
 vpd pd_s 0 pwl(0 0 0.25u 0 0.35u {vdd} 0.6u {vdd} 0.6002u 0 1.05u 0 1.0502u {vdd}
-+ 1.2u {vdd} 1.2002u 0 3.1u 0 3.1002u {vdd} 3.2u {vdd} 3.2002u 0)
++ 1.2u {vdd} 1.2002u 0 2.65u 0 2.6502u {vdd} 2.75u {vdd} 2.7502u 0)
 rpd pd_s pd 200
 vclk clk_s 0 pulse(0 {vdd} 0.4u 200p 200p 24.8n 50n)
 rclk clk_s clk 200
 vdout dout_s 0 pwl(0 0 0.5u 0 0.5002u {vdd} 0.55u {vdd} 0.5502u 0 1.0u 0 1.0002u {vdd}
-+ 1.03u {vdd} 1.0302u 0 2.95u 0 2.9502u {vdd} 3.0u {vdd} 3.0002u 0)
++ 1.03u {vdd} 1.0302u 0 2.5u 0 2.5002u {vdd} 2.55u {vdd} 2.5502u 0)
 rdout dout_s dout 200
 
 * references, board source with decoupling
@@ -50,9 +50,9 @@ cready ready 0 5f
 set num_threads=1
 save v(load) v(ready) v(vddio) i(vpadm) v(nc2) v(nc1) v(nc0) v(pc2) v(pc1) v(pc0)
 + v(xdut.xcore.stb) v(xdut.xcore.accn) v(xdut.xcore.accp) v(xdut.dout_h)
-+ v(xdut.xcore.xndet_vs) v(xdut.xcore.xpdet_vs) v(xdut.pgb) v(xdut.pg0) v(xdut.pg1) v(xdut.pg2)
-+ v(xdut.ngb) v(xdut.ng0) v(xdut.ng1) v(xdut.ng2) v(xdut.cnt) v(xdut.cmpn) v(xdut.cmpp)
-tran 0.5n 4.9u
++ v(xdut.xcore.xndet_vs) v(xdut.xcore.xpdet_vs) v(xdut.xdrv.pgb) v(xdut.xdrv.pg0) v(xdut.xdrv.pg1) v(xdut.xdrv.pg2)
++ v(xdut.xdrv.ngb) v(xdut.xdrv.ng0) v(xdut.xdrv.ng1) v(xdut.xdrv.ng2) v(xdut.cnt) v(xdut.cmpn) v(xdut.cmpp)
+tran 0.5n 4.2u
 
 let vio = v(vddio)[length(v(vddio)) - 1]
 let vcore = 0.5 * v(ready)[0] + 0.6
@@ -62,45 +62,45 @@ let faults = 0
 let t_ready2 = -1
 let t_ready3 = -1
 meas tran t_ready2 when v(ready)=0.6 rise=1 td=1.2u
-meas tran t_ready3 when v(ready)=0.6 rise=1 td=3.2u
+meas tran t_ready3 when v(ready)=0.6 rise=1 td=2.75u
 if t_ready2 lt 0
   let faults = faults + 1
-  let t_ready2 = 2.9u
+  let t_ready2 = 2.45u
 end
 if t_ready3 lt 0
   let faults = faults + 1
-  let t_ready3 = 4.85u
+  let t_ready3 = 4.15u
 end
 let wake2 = t_ready2 - 1.2u
-let wake3 = t_ready3 - 3.2u
+let wake3 = t_ready3 - 2.75u
 let ready_us = ((wake2 gt wake3) * wake2 + (wake2 le wake3) * wake3) * 1e6
 
 * pad drive while ready is low: an output gate on, or pad current over 0.5 ma
-let pon = (v(vddio) - v(xdut.pgb) gt 1) + (v(vddio) - v(xdut.pg0) gt 1) + (v(vddio) - v(xdut.pg1) gt 1) + (v(vddio) - v(xdut.pg2) gt 1)
-let non = (v(xdut.ngb) gt 1) + (v(xdut.ng0) gt 1) + (v(xdut.ng1) gt 1) + (v(xdut.ng2) gt 1)
+let pon = (v(vddio) - v(xdut.xdrv.pgb) gt 1) + (v(vddio) - v(xdut.xdrv.pg0) gt 1) + (v(vddio) - v(xdut.xdrv.pg1) gt 1) + (v(vddio) - v(xdut.xdrv.pg2) gt 1)
+let non = (v(xdut.xdrv.ngb) gt 1) + (v(xdut.xdrv.ng0) gt 1) + (v(xdut.xdrv.ng1) gt 1) + (v(xdut.xdrv.ng2) gt 1)
 let drive = pon + non + (abs(i(vpadm)) gt 0.5m)
 let t2 = t_ready2 - 1n
 let t3 = t_ready3 - 1n
 meas tran drive_a max drive from=0 to=$&t2
-meas tran drive_b max drive from=3.12u to=$&t3
+meas tran drive_b max drive from=2.67u to=$&t3
 let faults = faults + (drive_a gt 0) + (drive_b gt 0)
 
 * strobes and stack bias while pd is high
 * the core is simulated from its extraction, whose inner nets are flat (xndet_vs for xndet.vs)
 meas tran stb_a max v(xdut.xcore.stb) from=0.36u to=0.6u
 meas tran stb_b max v(xdut.xcore.stb) from=1.08u to=1.2u
-meas tran stb_c max v(xdut.xcore.stb) from=3.13u to=3.2u
+meas tran stb_c max v(xdut.xcore.stb) from=2.68u to=2.75u
 let faults = faults + (stb_a gt 0.3) + (stb_b gt 0.3) + (stb_c gt 0.3)
 let vsum = v(xdut.xcore.xndet_vs) + v(xdut.xcore.xpdet_vs)
 meas tran vs_a max vsum from=0.36u to=0.6u
 meas tran vs_b max vsum from=1.15u to=1.2u
-meas tran vs_c max vsum from=3.15u to=3.2u
+meas tran vs_c max vsum from=2.7u to=2.75u
 let faults = faults + (vs_a gt 0.02) + (vs_b gt 0.02) + (vs_c gt 0.02)
 
 * the last wake-up measures again
 let t3 = t_ready3 - 10n
-meas tran vsn_d max v(xdut.xcore.xndet_vs) from=3.25u to=$&t3
-meas tran vsp_d max v(xdut.xcore.xpdet_vs) from=3.25u to=$&t3
+meas tran vsn_d max v(xdut.xcore.xndet_vs) from=2.8u to=$&t3
+meas tran vsp_d max v(xdut.xcore.xpdet_vs) from=2.8u to=$&t3
 let faults = faults + (vsn_d lt 0.3) + (vsp_d lt 0.3)
 
 * codes held through pd high and settled before ready
@@ -110,16 +110,16 @@ let t3 = t_ready3 + 5n
 meas tran code_pd_b0 find code at=1.1u
 meas tran code_pd_b1 find code at=1.19u
 meas tran code_ready2 find code at=$&t2
-meas tran code_pd_c0 find code at=3.12u
-meas tran code_pd_c1 find code at=3.19u
+meas tran code_pd_c0 find code at=2.67u
+meas tran code_pd_c1 find code at=2.74u
 meas tran code_ready3 find code at=$&t3
-meas tran code_end find code at=4.89u
+meas tran code_end find code at=4.19u
 let faults = faults + (abs(code_pd_b0 - code_pd_b1) gt 0.5) + (abs(code_pd_c0 - code_pd_c1) gt 0.5)
 let faults = faults + (abs(code_ready2 - code_pd_c0) gt 0.5) + (abs(code_ready3 - code_end) gt 0.5)
 
 * pad follows dout after ready, at the ends of the high and low halves
 let t_hi = -1
-meas tran t_hi when v(xdut.dout_h)=1.0 rise=1 td=2.9u
+meas tran t_hi when v(xdut.dout_h)=1.0 rise=1 td=2.45u
 let faults = faults + (t_hi lt 0)
 let t_a = t_hi + 45n
 let t_b = t_hi + 95n
@@ -137,10 +137,10 @@ let rise_vns = 0.6 * vio / t_rise * 1e-9
 let fall_vns = 0.6 * vio / t_fall * 1e-9
 
 * accumulation nodes once the core is powered
-meas tran accn_min min v(xdut.xcore.accn) from=0.36u to=4.9u
-meas tran accp_min min v(xdut.xcore.accp) from=0.36u to=4.9u
-meas tran accn_max max v(xdut.xcore.accn) from=0.36u to=4.9u
-meas tran accp_max max v(xdut.xcore.accp) from=0.36u to=4.9u
+meas tran accn_min min v(xdut.xcore.accn) from=0.36u to=4.2u
+meas tran accp_min min v(xdut.xcore.accp) from=0.36u to=4.2u
+meas tran accn_max max v(xdut.xcore.accn) from=0.36u to=4.2u
+meas tran accp_max max v(xdut.xcore.accp) from=0.36u to=4.2u
 let acc_min_v = (accn_min lt accp_min) * accn_min + (accn_min ge accp_min) * accp_min
 let acc_max_v = (accn_max gt accp_max) * accn_max + (accn_max le accp_max) * accp_max
 

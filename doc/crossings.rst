@@ -4,7 +4,7 @@ Crossing runs
 The sign-off corners pair slow transistors with slow passives and fast transistors with fast
 passives, each at the supplies and temperature that the limits file gives it. The specification's
 ranges also allow the crossings below. The shortest testbench of each block is run once at every
-crossing, outside CI, with ``make crossings`` (mk/crossings.mk, scripts/crossings.tcl).
+crossing, outside CI, with ``make crossings`` (mk/crossings.mk, sweeps/crossings.tcl).
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +56,7 @@ The script writes build/crossings/crossings.toml, which includes signoff/espel.t
 command bench for each block and passive corner. ``signoff sim`` runs that bench at the sign-off
 corner, so the models, options, seed, supplies and temperature all come from signoff. The command
 rewrites the res, cap and hbt sections of ``$SIGNOFF_HEADER`` to the passive corner of the crossing,
-as scripts/order_bench.tcl does with the mos sections, and runs the deck of the block in a folder
+as benches/order_bench.tcl does with the mos sections, and runs the deck of the block in a folder
 under build/crossings/BLOCK/CROSSING. At most three ``signoff sim`` runs go at once, each with one
 ngspice process at a time.
 
@@ -85,7 +85,7 @@ ngspice process at a time.
      - settling is at most 100 ns and headroom at least 0 mV
    * - order
      - espel_core with the logic
-     - decks of scripts/order_bench.tcl
+     - decks of benches/order_bench.tcl
      - violations, Ncode and Pcode at the five processes
      - there is no violation
 
@@ -103,13 +103,13 @@ design finding and not a failure of that row.
 
 A failed simulation, a missing figure or one that is not a number prints as ``failed``. The target
 exits non-zero when any line has failed or missed. It takes about 16 min of CPU time (7 min on
-three cores). To rerun the core alone, use ``tclsh scripts/crossings.tcl -blocks "core order"``.
+three cores). To rerun the core alone, use ``tclsh sweeps/crossings.tcl -blocks "core order"``.
 
 Results
 -------
 
 The driver and order lines come from one ``make crossings`` run on 23 December 2026, 06:36 to
-06:44 UTC, and the comparator and core lines from ``tclsh scripts/crossings.tcl -blocks
+06:44 UTC, and the comparator and core lines from ``tclsh sweeps/crossings.tcl -blocks
 "comparator core"`` at 06:58 UTC, both with the design files of commit adccc09. The driver cells are schematic. The
 comparator and the core are the extracted netlists of the drawn cells, and the order bench runs the
 extracted core with the logic of that commit.

@@ -30,10 +30,11 @@ Pcode enables PMOS segments and sets the rising edge. Nine cross-coupled level s
 READY, the detector enable and the six code bits to VDDIO. A break-before-make pre-driver then
 drives the eleven units of each side, four base units and binary segments of 1, 2 and 4 units.
 
-The detectors, both comparators and the phase generator form espel_core, which is drawn in Magic.
-Every whole-circuit testbench simulates the extracted espel_core and espel_comp. The level
-shifters, the pre-driver and the output stage have no layout and are simulated as schematics with
-estimated wire loads. The logic runs as RTL under ngspice's d_cosim with Icarus, except in the
+The detectors, both comparators and the phase generator form espel_core, and the pre-driver and
+the output stage form espel_drv. Every analog cell (espel_core, espel_comp,
+espel_ls and espel_drv) is drawn in Magic, and every whole-circuit testbench simulates their
+extraction. The wires between the cells keep estimated loads until the macro is drawn whole. The
+logic runs as RTL under ngspice's d_cosim with Icarus, except in the
 current testbenches, where it runs as its routed sg13g2 netlist in transistors, with every cell
 that the flow added.
 
@@ -68,7 +69,7 @@ Pins
    * - CLK
      - in
      - VDD
-     - Detection clock, 20 MHz. May run during power-down.
+     - Detection clock, 16 to 24 MHz (20 typical). May run during power-down.
    * - VREFN, VREFP
      - in
      - analog
@@ -117,14 +118,14 @@ Operating conditions
      - 105
      - C
    * - CLK frequency
-     -
+     - 16
      - 20
-     -
+     - 24
      - MHz
    * - VREFN, VREFP
-     -
+     - 0.54
      - 0.55
-     -
+     - 0.56
      - V
    * - DOUT data rate
      -
@@ -668,7 +669,7 @@ The least share of swing reached within a bit was 100.00 percent at 100 Mb/s and
 with gnuplot from runs under build/plots, which are not committed. The whole-circuit and detector
 runs go through ``signoff sim`` so that they use the PDK's models and the extracted core as the
 sign-off run does. build/plots/plots.toml includes signoff/espel.toml and adds the wake and vth
-decks as testbenches. ``-rerun 0`` on scripts/plot_wake.tcl or scripts/plot_eye.tcl draws the last
+decks as testbenches. ``-rerun 0`` on plots/plot_wake.tcl or plots/plot_eye.tcl draws the last
 run again without simulating.
 
 .. list-table::
@@ -678,21 +679,21 @@ run again without simulating.
      - Script
      - Run
    * - wake_tt.png
-     - scripts/plot_wake.tcl, benches/plot_wake.sp
+     - plots/plot_wake.tcl, benches/plot_wake.sp
      - ``signoff sim build/plots/plots.toml wake --corner tt``
    * - prbs7_eye.png
-     - scripts/plot_eye.tcl
+     - plots/plot_eye.tcl
      - ``signoff sim signoff/espel.toml prbs --corner C --at bitrate=100e6,150e6``, at tt and ss
    * - core_counts.png
-     - scripts/plot_counts.tcl
+     - plots/plot_counts.tcl
      - none, drawn from doc/core_counts.csv
    * - vth_shift.png, doc/vth_shift.csv, doc/count_sensitivity.csv
-     - scripts/vth_shift.tcl, benches/plot_vth.sp
+     - plots/vth_shift.tcl, benches/plot_vth.sp
      - ``signoff sim build/plots/plots.toml vth --corner tt``
    * - edge_grid.png
      - ``make model-grid``, not part of ``make plots``
-     - the model over temperature and VDDIO, from the committed sweeps (scripts/model_grid.tcl,
-       scripts/plot_grid.tcl)
+     - the model over temperature and VDDIO, from the committed sweeps (sweeps/model_grid.tcl,
+       plots/plot_grid.tcl)
    * - espel_core_layout.png
-     - scripts/layout_png.py (``make layout-png``)
+     - plots/layout_png.py (``make layout-png``)
      - none, drawn from the GDS of ``make layout``

@@ -5,7 +5,10 @@ The plan was read by reviewers who had no part in it, each working concrete case
 (headroom, range, start-up, sequences, budgets and CPU time). Each finding below was shown with a
 failing case, and the plan was changed before design work began. A second reading of the plan added
 the cases S1 to S4, and a reading of the built circuit and of the plan for the drawn core added R10
-to R14. The last column names the test or run that covers the case in this release.
+to R14. A third reading, of the landed design and of the plan beyond the specification (drawn
+driver, receive path and output enable, the macro drawn whole), added R15 to R23, some from runs of
+the landed design at points and in states that no bench covered. The last column names the test or
+run that covers the case in this release, or says that its step is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -75,6 +78,70 @@ to R14. The last column names the test or run that covers the case in this relea
      - CPU time of one tt run of each bench is recorded (doc/cpu_time.rst); the clock stops after
        READY and decks save only the nodes they measure.
      - doc/cpu_time.rst; CI prints its wall time.
+   * - R15
+     - Once signoff/espel.toml names espel_drv's layout, every driver simulation takes the
+       extraction, so the planted width slip in spice/espel_out.spice moves no model figure and is
+       no longer caught.
+     - blocking
+     - The model fault is a slip in layout/espel_drv.tcl (drv_bit2_enable_slip, built by
+       ``make layout``). A width slip could not be drawn in place (doc/failures.rst), so the slip
+       takes the bit-2 NG half's enable from the base enable line. The schematic slip stays as an
+       LVS fault.
+     - Faults drv_bit2_enable_slip (row model_edge_rate, signoff/espel.toml) and
+       driver_leg_width_slip (LVS, signoff/driver.toml), both in CI.
+   * - R16
+     - A receive measurement that fails inside the top bench voids its binding rows.
+     - degrading
+     - Receive measures start at a sentinel and are listed in may_fail, or run in a deck of their
+       own.
+     - Not built yet (receive path step).
+   * - R17
+     - The extracted driver and the later configurations push CI past 30 minutes.
+     - degrading
+     - Each step times one top run with its new extraction before anything is trimmed, and decks
+       are shortened where they idle.
+     - doc/cpu_time.rst (top run with the extracted driver at tt); CI prints its wall time.
+   * - R18
+     - A floating pad in the powerdown deck settles near 0.7 V, where a receiver that fails to cut
+       off hardly conducts.
+     - minor
+     - A bench source that ramps with VDDIO holds the pad at VDDIO/2 through a high resistance.
+     - Not built yet (receive path step).
+   * - R19
+     - The whole macro can't pass LVS with five buffers outside espel_ctrl, and its flat extraction
+       breaks the top bench's probes.
+     - blocking
+     - The buffers move into espel_ctrl or are placed by the script, and the macro row has a deck
+       of its own.
+     - Not built yet (macro step).
+   * - R20
+     - The powerdown bench held PD high from power-up, and after a full wake-up the same netlists
+       draw more (1.7876 uA at ff).
+     - degrading
+     - benches/powerdown.sp measures from power-up and again after a full wake-up with PD raised,
+       and prints the larger as total_ua.
+     - Row powerdown_current at every corner.
+   * - R21
+     - The datasheet gave no minimum or maximum for VREF or the CLK frequency.
+     - degrading
+     - VREFN and VREFP 0.54 to 0.56 V, CLK 16 to 24 MHz, each shown by top runs at its ends at the
+       conditions of least margin.
+     - sweeps/ranges.tcl and doc/ranges.csv, outside CI (doc/datasheet.rst, Operating conditions).
+   * - R22
+     - scripts/ held every kind of tool, and the model bench sourced sweep scripts.
+     - degrading
+     - Bench commands and their measurement scripts sit in benches/, sweeps and fits in sweeps/,
+       plots in plots/, the flow's scripts in flow/, and the shared procedures in benches/lib.tcl.
+       No bench sources a sweep.
+     - CI after the move, with every row as before.
+   * - R23
+     - ``make typical`` ran five conditions for 6.4 minutes and printed neither the codes nor the
+       edges at tt.
+     - degrading
+     - ``make typical`` runs the top bench at tt, 27 C, 3.3 V alone and ends with a summary of the
+       counts, codes, READY time and both edge rates (benches/top_summary.tcl).
+     - The summary's own tests in tests/run.tcl (known answer, missing and garbled logs);
+       ``make typical`` in a fresh clone.
    * - S1
      - After one wake-up, READY and the done state were never cleared, so a later wake-up drove the
        pad with old codes without measuring, and a PD rise during counting froze the stacks on.
@@ -138,7 +205,7 @@ to R14. The last column names the test or run that covers the case in this relea
        edges by up to 12 percent.
      - degrading
      - The tables are fitted to counts from a transient of the core that reads the accumulator
-       at each strobe (scripts/core_counts.tcl), which also gives the step ratio, V0 and VTH.
+       at each strobe (sweeps/core_counts.tcl), which also gives the step ratio, V0 and VTH.
      - doc/core_counts.csv and the edge-rate rows; the model bench takes the step ratio, V0 and
        trip from the same core run at each corner, and row model_agreement (doc/model.rst).
    * - R14

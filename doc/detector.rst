@@ -78,14 +78,14 @@ counts, from ``make core-counts`` on the extracted core (doc/core_counts.csv).
 Sweep and counts
 ----------------
 
-scripts/det_sweep.tcl (``make sweep-detector``) runs the two detector schematics at DC over the
+sweeps/det_sweep.tcl (``make sweep-detector``) runs the two detector schematics at DC over the
 five process corners (with the resistor and capacitor corners that the sign-off corners pair with
 them), -40, 27 and 105 C, and VDDIO 3.0, 3.3 and 3.6 V, and writes doc/det_sweep.csv with VS, VX,
 VTH, the stack currents, the current of a 10 um output-type device at half swing, and the count
 from the equation above with the trip 3.5 mV below VTH.
 
 The equation does not give the counts that the core latches, because the comparator's kickback
-and the switches' charge move the accumulator by a few mV at every strobe. scripts/core_counts.tcl
+and the switches' charge move the accumulator by a few mV at every strobe. sweeps/core_counts.tcl
 (``make core-counts``) therefore runs one wake-up of espel_core with the logic at every condition of
 the sweep, reads the accumulator at each strobe, and writes doc/core_counts.csv with the latched
 count, the fractional share count at which the accumulator crosses VTH, the step ratio, V0 and
@@ -116,8 +116,8 @@ The count's sensitivity to a pure threshold shift is not run yet; it belongs to 
 Encoder tables
 --------------
 
-scripts/encoder_fit.tcl reads the counts (doc/core_counts.csv by default) and the driver chain's
-edge rates at every condition and code (doc/driver_sweep.csv, from scripts/driver_sweep.tcl), and
+sweeps/encoder_fit.tcl reads the counts (doc/core_counts.csv by default) and the driver chain's
+edge rates at every condition and code (doc/driver_sweep.csv, from sweeps/driver_sweep.tcl), and
 chooses for each side the monotone table with the largest worst-case margin to 1.0 to 2.0 V/ns, in
 log edge rate, over every condition that lands on each count. Ties are broken by the sum of squared
 log distances from 1.41 V/ns. With ``-write 1`` the script writes the thresholds (the count at
@@ -156,6 +156,6 @@ The predicted margin comes from the counts of doc/core_counts.csv and the rates 
 doc/driver_sweep.csv, not from a top bench run; the top bench figures are in the README. Against
 the tables of the previous fit (NMOS step at 17 in place of 15, PMOS at 14 in place of 15), only
 counts of 15 and 16 on the NMOS side and 14 on the PMOS side change code. Two further draws of ten
-samples each (``tclsh scripts/mismatch.tcl -seed 1 -benches order`` and ``-seed 2``, written to
+samples each (``tclsh sweeps/mismatch.tcl -seed 1 -benches order`` and ``-seed 2``, written to
 doc/order_counts_seed1.csv and doc/order_counts_seed2.csv), which the fit does not read, check the
 tables: doc/mismatch.rst gives all three draws.

@@ -219,3 +219,37 @@ espel.spice that fed only level shifters and pins were removed. The logic alone 
 to 1.391 uA synthesised, and the macro on the routed netlist to 1.760 uA. Runs: the logic alone
 at DC with one supply source a cell, ngspice, ff, 105 C, PD high; signoff sim powerdown at ff on
 the routed netlist.
+
+Quarter-size pre-driver leg not drawable on the grid
+----------------------------------------------------
+
+The bit-0 leg of the pre-driver (s = 0.25) has fingers of 0.375 um (the 1.5 um times s devices and
+both fingers of its NG driver). The kit's MOS generator centres a finger on the 5 nm grid and drew
+them 0.38 um wide, and LVS refused the 1.3 percent difference. Fix: layout/espel_drv.tcl draws those
+fingers 0.38 um wide and trims 5 nm of diffusion and contact off the side away from the gate
+contact, so Magic extracts 0.375 um. Run: signoff run on espel_drv alone (DRC, LVS, extraction).
+
+NMOS output unit short of contacts for the code-0 peak
+------------------------------------------------------
+
+At code 0 the four base units carry the whole 24 mA peak (12 pF at 2 V/ns), 6.0 mA each. An NMOS
+unit is two fingers of 3.1 um, and a 3.1 um drain holds nine contacts, 2.7 mA by the kit's
+electromigration rule (SG13G2 process specification, Maximum Current Densities). Cause: the unit
+is the schematic's device, and its finger width sets the contact count, so no wiring of the unit
+can carry 6 mA within the rule. The PAD bus, both supply bands and the PMOS units meet the peak,
+and the NMOS unit meets its share of the mean (0.83 mA) and of the RMS (2.25 mA) at 150 Mb/s and
+its share of the peak at code 7 (2.2 mA). Not fixed: the item stands on the pending list. A unit
+with a longer drain diffusion for a second contact column, or with more and shorter fingers in a
+wider slot, would change the output stage's schematic and every edge rate.
+
+Planted width slip of an output unit not drawable
+-------------------------------------------------
+
+The model fault was to move from spice/espel_out.spice into layout/espel_drv.tcl as one bit-1 NMOS
+unit drawn ten times too wide. Drawn in place, the 62 um device overlapped its neighbours and the
+PAD bus, so the extraction shorted PAD to VDDIO and VSS, and no simulation of it could stand for a
+sizing slip. A narrower unit drawn with the unit's fixed contact stripes shorted PAD to VSS as
+well. Fix: the planted layout fault (drv_bit2_enable_slip) takes the bit-2 NG half's enable from
+the base leg's enable line, a wiring slip that leaves every device in place and switches the four
+bit-2 NMOS units at every Ncode. The schematic width slip stays as an LVS fault of
+signoff/driver.toml. Runs: make layout and signoff extract on patched copies.

@@ -2,12 +2,12 @@ Logic flow
 ==========
 
 espel_ctrl is placed and routed by the stock OpenROAD flow for sg13g2_stdcell. ``make flow``
-(part of ``make all``) runs scripts/flow.tcl, which runs the flow with flow/config.mk on the
+(part of ``make all``) runs flow/flow.tcl, which runs the flow with flow/config.mk on the
 project's own synthesised netlist (build/synth/espel_ctrl.v) and writes the routed netlist, its
-SPEF and a report into build/flow. scripts/gates2spice.tcl then turns the routed Verilog into a
+SPEF and a report into build/flow. flow/gates2spice.tcl then turns the routed Verilog into a
 transistor netlist, every added cell included, with the extracted capacitance of net clk as one
 capacitor to ground. The flow bench of signoff/espel.toml reads the report of that run
-(scripts/flow_figures.tcl) and does not run the flow again.
+(benches/flow_figures.tcl) and does not run the flow again.
 
 Clock gate
 ----------

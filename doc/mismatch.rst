@@ -1,7 +1,7 @@
 Mismatch runs
 =============
 
-``make mismatch`` (scripts/mismatch.tcl) runs the top bench with 6 fixed mismatch seeds at each of
+``make mismatch`` (sweeps/mismatch.tcl) runs the top bench with 6 fixed mismatch seeds at each of
 the three edge-rate conditions of least margin, and the order bench at tt with 10 seeds, on the
 extracted core and comparator (the driver and level shifters are schematic). The edge-rate figures
 below come from its run of 23 December 2026, 06:36 to 07:10 UTC, with the design files of commit
@@ -46,7 +46,7 @@ Order at tt
 
 The order bench at tt ran with three draws of ten mismatch samples each, on 23 December 2026 with
 the encoder tables of doc/detector.rst (NMOS steps 10, 12, 13, 15, 24, 25; PMOS steps 10, 12, 13,
-15, 20, 21). The first draw is signoff's own (``tclsh scripts/mismatch.tcl -benches order``,
+15, 20, 21). The first draw is signoff's own (``tclsh sweeps/mismatch.tcl -benches order``,
 samples 1 to 10), whose counts the encoder fit reads (doc/order_counts.csv); the other two
 (``-seed 1`` and ``-seed 2``, samples 10001 to 10010 and 20001 to 20010, doc/order_counts_seed1.csv
 and doc/order_counts_seed2.csv) are not read by the fit and check it.

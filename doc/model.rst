@@ -71,7 +71,7 @@ Parameters
 Bench
 -----
 
-The command bench model (scripts/model_bench.tcl, cell espel_core with espel_ls, espel_predrv and
+The command bench model (benches/model_bench.tcl, cell espel_core with espel_ls, espel_predrv and
 espel_out) runs at each corner, through signoff's header and netlist:
 
 1. espel_core with its stacks enabled and HOLD high, for VS and VTH, read 300 ns after a supply
@@ -198,11 +198,15 @@ planted driver fault reran the bench at all five corners, four at a time, in 407
 ``make model-bench MODEL_CORNER=tt`` runs the bench outside CI, and mk/model.mk also builds the
 model's image (``make model``).
 
-The planted fault driver_leg_width_slip types one NMOS leg of the Ncode bit 1 group 62u wide in
-place of 6.2u. The model takes the faster falling rate of code 2 from the driver bench, and at tt
-(``signoff sim signoff/espel.toml model --corner tt`` on a patched copy) its edge was 2.639 V/ns
-against 2.618 V/ns for the transistors, so row model_edge_rate fails while model_agreement holds
-at 0.81 percent. signoff run plants it as a [[fault]] of signoff/espel.toml.
+The planted fault drv_bit2_enable_slip is a slip in layout/espel_drv.tcl that takes the bit-2 NG
+half's enable from the base leg's enable line, so the four bit-2 NMOS units switch at every Ncode.
+signoff run plants it as a [[fault]] of signoff/espel.toml, rebuilds the layout and simulates the
+patched extraction. In ``signoff run signoff/espel.toml --only faults`` on the working tree of
+this release, the model's edge reached 2.131 V/ns at tt (Ncode 2 falls with ten units in place of
+six), and 2 of the 5 corners fell outside 1.0 to 2.0 V/ns, so row model_edge_rate fails. The
+schematic slip that it replaces (driver_leg_width_slip, one bit-1 NMOS unit typed 62u wide in
+spice/espel_out.spice) no longer reaches any simulation once the driver is drawn, and stands as an
+LVS fault of signoff/driver.toml.
 
 Logic testbench
 ---------------
@@ -215,7 +219,7 @@ set's own or placed halfway between the levels around a target share. The testbe
 the expected count from the recursion above and the code from the encoder tables, and checks the
 control sequence, READY, the clock gate and the codes in 27 cases (24 whole wake-ups, two cut
 short by PD, one reset during the count), with every code from 0 to 7 on both sides. The
-model's remaining plusargs come from verif/tb_espel_ctrl.plusargs, which scripts/icarus_bench.tcl
+model's remaining plusargs come from verif/tb_espel_ctrl.plusargs, which benches/icarus_bench.tcl
 passes to vvp. The reset test (verif/tb_reset.sv) still drives the bare logic with its own
 strobed comparator levels.
 
@@ -224,8 +228,8 @@ Long records
 
 ``make model-grid`` runs the model over a dense grid of temperature and VDDIO at every process
 corner (tt, ss, ff, sf and fs): -40 to 105 C in 5 C steps and 27 C, and VDDIO 3.0 to 3.6 V in
-50 mV steps, so 403 points at each process and 2015 in all. scripts/model_grid.tcl runs the grid
-and writes doc/model_grid.csv, and scripts/plot_grid.tcl draws doc/edge_grid.png from that file
+50 mV steps, so 403 points at each process and 2015 in all. sweeps/model_grid.tcl runs the grid
+and writes doc/model_grid.csv, and plots/plot_grid.tcl draws doc/edge_grid.png from that file
 with gnuplot. The grid is not part of CI.
 
 No transistors are simulated at the grid points. Each point takes its parameters from three
@@ -246,7 +250,8 @@ process's own VDD.
      - doc/core_counts.csv, one wake-up of espel_core with the logic
      - extracted core
    * - rise_vns and fall_vns of each code, interpolated in their logarithm
-     - doc/driver_sweep.csv, benches/driver.sp with Ncode = Pcode = code
+     - doc/driver_sweep_schematic.csv (then named doc/driver_sweep.csv), benches/driver.sp with
+       Ncode = Pcode = code
      - schematic
 
 The sweeps keep neither the level of each sampling capacitor nor the driver delays. One offset
@@ -352,7 +357,7 @@ so this agreement checks the fit and the model's strobe timing rather than predi
 Between the sweep conditions the count rests on the interpolated parameters alone.
 
 The model's count against temperature and VDDIO is given below at tt beside the transistor-level
-sensitivity of doc/count_sensitivity.csv (scripts/vth_shift.tcl, not rerun for this section). The
+sensitivity of doc/count_sensitivity.csv (plots/vth_shift.tcl, not rerun for this section). The
 model's count is a whole number of shares, so its slope is given both as the least-squares slope
 over the grid line and between the end points of the transistor record. The transistor figures are
 fractional shares at VTH from the same core runs, so the difference at the end points is the

@@ -1,4 +1,4 @@
-# stock OpenROAD flow on espel_ctrl; scripts/flow.tcl runs it in build/flow/orfs
+# stock OpenROAD flow on espel_ctrl; flow/flow.tcl runs it in build/flow/orfs
 
 export DESIGN_NAME = espel_ctrl
 export PLATFORM    = ihp-sg13g2

@@ -1,4 +1,4 @@
-# checks of the routed espel_ctrl, its report for scripts/flow_figures.tcl and its netlist
+# checks of the routed espel_ctrl, its report for benches/flow_figures.tcl and its netlist
 package require json
 
 proc fail {message} {
@@ -51,7 +51,7 @@ lappend lines "antenna_violations [check_antennas]"
 lappend lines "clk_loads [llength $loads]"
 
 set channel [open [file join $::env(REPORTS_DIR) espel_flow.rpt] w]
-puts $channel "# written by flow/report.tcl in the OpenROAD flow that scripts/flow.tcl runs"
+puts $channel "# written by flow/report.tcl in the OpenROAD flow that flow/flow.tcl runs"
 puts $channel [join $lines \n]
 close $channel
 

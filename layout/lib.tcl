@@ -58,9 +58,9 @@ proc gate {name {dx 0}} {
     list [expr {$x + $dx}] [expr {$pad eq "top" ? $y + $dy : $y - $dy}]
 }
 
-proc capacitor {name x y} {
+proc capacitor {name x y {size 5}} {
     box values 0 0 0 0
-    magic::gencell sg13g2::cap_cmim $name w 5 l 5
+    magic::gencell sg13g2::cap_cmim $name w $size l $size
     select cell $name
     lassign [box values] llx lly urx ury
     move to [expr {$x - ($urx - $llx) / 2.0}] [expr {$y - ($ury - $lly) / 2.0}]

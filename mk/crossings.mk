@@ -2,4 +2,4 @@
 
 .PHONY: crossings
 crossings: build/espel_ctrl.vvp
-	tclsh scripts/crossings.tcl
+	tclsh sweeps/crossings.tcl

@@ -21,5 +21,5 @@ build/layout/espel_comp.gds: build/layout/espel_core.gds
 
 layout-png: $(LAYOUT_CELLS:%=doc/%_layout.png)
 
-doc/%_layout.png: build/layout/%.gds scripts/layout_png.py
-	$(PYTHON_EXE) scripts/layout_png.py $< $@ $(LAYER_PROPERTIES)
+doc/%_layout.png: build/layout/%.gds plots/layout_png.py
+	$(PYTHON_EXE) plots/layout_png.py $< $@ $(LAYER_PROPERTIES)

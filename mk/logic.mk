@@ -6,16 +6,16 @@ build/espel_ctrl.vvp: rtl/espel_ctrl_cosim.sv $(LOGIC_RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -s espel_ctrl_cosim -o $@ $^
 
-build/synth/espel_ctrl.v: $(LOGIC_RTL) scripts/synth.tcl
+build/synth/espel_ctrl.v: $(LOGIC_RTL) flow/synth.tcl
 	@mkdir -p $(@D)
-	TMPDIR=/tmp yosys -q -l build/synth/espel_ctrl.log -c scripts/synth.tcl
+	TMPDIR=/tmp yosys -q -l build/synth/espel_ctrl.log -c flow/synth.tcl
 
-build/synth/espel_ctrl.spice: build/synth/espel_ctrl.v scripts/gates2spice.tcl
-	tclsh scripts/gates2spice.tcl $< $@
+build/synth/espel_ctrl.spice: build/synth/espel_ctrl.v flow/gates2spice.tcl
+	tclsh flow/gates2spice.tcl $< $@
 
 .PHONY: logic logic-bench
 logic: build/espel_ctrl.vvp build/synth/espel_ctrl.v build/synth/espel_ctrl.spice
 
 logic-bench:
-	tclsh scripts/icarus_bench.tcl tb_espel_ctrl failures
-	tclsh scripts/icarus_bench.tcl tb_reset unknown_outputs
+	tclsh benches/icarus_bench.tcl tb_espel_ctrl failures
+	tclsh benches/icarus_bench.tcl tb_reset unknown_outputs

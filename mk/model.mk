@@ -19,5 +19,5 @@ model-bench: all
 # The plot is drawn even when grid points fail, so that the record shows them, and the rule
 # still fails with the grid's status.
 model-grid:
-	tclsh scripts/model_grid.tcl -out doc/model_grid.csv; status=$$?; \
-	tclsh scripts/plot_grid.tcl -csv doc/model_grid.csv -png doc/edge_grid.png && exit $$status
+	tclsh sweeps/model_grid.tcl -out doc/model_grid.csv; status=$$?; \
+	tclsh plots/plot_grid.tcl -csv doc/model_grid.csv -png doc/edge_grid.png && exit $$status

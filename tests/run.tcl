@@ -35,16 +35,50 @@ proc figure {output name} {
 
 # edge selection
 foreach {log expected} {edges_fast_fall.txt 2.2 edges_fast_rise.txt 2.2 edges_slow_rise.txt 0.9} {
-    lassign [run_script $root/scripts/edge_pick.tcl $cases/$log] status output
+    lassign [run_script $root/benches/edge_pick.tcl $cases/$log] status output
     check "edge_pick $log" {$status == 0 && abs([figure $output edge_vns] - $expected) < 1e-6}
 }
 foreach log {edges_missing_fall.txt edges_garbled.txt no_such_file.txt} {
-    lassign [run_script $root/scripts/edge_pick.tcl $cases/$log] status output
+    lassign [run_script $root/benches/edge_pick.tcl $cases/$log] status output
     check "edge_pick refuses $log" {$status != 0 && [figure $output edge_vns] eq ""}
 }
 
+# summary of the top bench at typical
+set expected [join {
+    "  counts  N 12 shares, P 13 shares"
+    "  codes   Ncode 2, Pcode 3"
+    "  READY   0.701 us after PD falls"
+    "  edges   rise 1.559 V/ns, fall 1.382 V/ns"
+} \n]
+lassign [run_script $root/benches/top_summary.tcl $cases/top_typical.log] status output
+check "top_summary top_typical.log" {$status == 0 && [join [lrange [split $output \n] 1 end] \n] eq $expected}
+foreach {log message} {
+    top_typical_missing.log "no fall_vns in the log"
+    top_typical_garbled.log "ready_us is not a number: nan"
+    no_such_file.log "no log"
+} {
+    lassign [run_script $root/benches/top_summary.tcl $cases/$log] status output
+    check "top_summary refuses $log" {$status != 0 && [string match "top_summary: $message*" $output]}
+}
+set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] espel_summary_[pid]]
+file mkdir $work
+set channel [open $cases/top_typical.log]
+set text [read $channel]
+close $channel
+foreach {label changed message} [list \
+    twice "$text$text" "count_n is printed 2 times" \
+    code [string map {"ncode = 2.000000e+00" "ncode = 9.000000e+00"} $text] "ncode is not 0 to 7" \
+    fraction [string map {"count_p = 1.300000e+01" "count_p = 1.250000e+01"} $text] "count_p is not a whole number"] {
+    set channel [open $work/$label.log w]
+    puts -nonewline $channel $changed
+    close $channel
+    lassign [run_script $root/benches/top_summary.tcl $work/$label.log] status output
+    check "top_summary refuses a log, $label" {$status != 0 && [string match "top_summary: $message*" $output]}
+}
+file delete -force $work
+
 # prbs reach on a first-order response with a known answer
-source $root/scripts/prbs7.tcl
+source $root/benches/prbs7.tcl
 proc write_rc_case {folder tau bitrate tbits vio} {
     file mkdir $folder
     set bits [prbs7]
@@ -72,23 +106,23 @@ foreach {tau label} {4e-9 tau4 8e-9 tau8} {
     write_rc_case $work/$label $tau 100e6 1e-6 3.3
     # a lone one after a long low run reaches 1 - exp(-T/tau) as its window closes
     set expected [expr {100.0 * (1.0 - exp(-10e-9 / $tau))}]
-    lassign [run_script $root/scripts/prbs_reached.tcl $work/$label] status output
+    lassign [run_script $root/benches/prbs_reached.tcl $work/$label] status output
     set value [figure $output reached_pct]
     check "prbs_reached $label" {$status == 0 && $value ne "" && abs($value - $expected) < 1.0}
 }
 file mkdir $work/garbled
 set wave [open $work/garbled/prbs_wave.txt w]; puts $wave "0 0 0 x"; close $wave
 file copy $work/tau4/run.log $work/garbled/run.log
-lassign [run_script $root/scripts/prbs_reached.tcl $work/garbled] status output
+lassign [run_script $root/benches/prbs_reached.tcl $work/garbled] status output
 check "prbs_reached refuses a garbled wave" {$status != 0}
 file mkdir $work/nolog
 file copy $work/tau4/prbs_wave.txt $work/nolog/prbs_wave.txt
-lassign [run_script $root/scripts/prbs_reached.tcl $work/nolog] status output
+lassign [run_script $root/benches/prbs_reached.tcl $work/nolog] status output
 check "prbs_reached refuses a missing log" {$status != 0}
 file delete -force $work
 
 # order of codes between process corners
-source $root/scripts/order_bench.tcl
+source $root/benches/order_bench.tcl
 set good {n,ss 5 n,tt 4 n,ff 3 n,sf 4 n,fs 3 p,ss 6 p,tt 4 p,ff 2 p,sf 3 p,fs 5}
 check "order: ordered codes" {[violations $good] == 0}
 check "order: ss equal to tt" {[violations [dict replace $good n,ss 4]] == 1}
@@ -103,7 +137,7 @@ set rewritten [header_for [string map {mos_tt mos_tt_mismatch} $header] ff]
 check "order: mismatch header keeps its section" {[regexp -all {mos_ff_mismatch} $rewritten] == 2}
 
 # accumulator samples at the strobes, on a recursion with a known crossing
-source $root/scripts/share_count.tcl
+source $root/benches/share_count.tcl
 proc write_accumulator_case {path start target ratio shares} {
     set channel [open $path w]
     for {set index 0} {$index <= 12000} {incr index} {
@@ -146,7 +180,7 @@ check "share_count: garbled gap fails" {[catch {share_count::smallest {a 1.9 b x
 file delete -force $work
 
 # the encoder tables in the logic are the fit's output on the committed counts and rates
-lassign [run_script $root/scripts/encoder_fit.tcl] status output
+lassign [run_script $root/sweeps/encoder_fit.tcl] status output
 set channel [open $root/rtl/espel_ctrl.sv]
 set rtl [read $channel]
 close $channel
@@ -168,13 +202,13 @@ foreach {process n p} {tt 12 12 ss 12 16 ff 10 10 sf 14 11 fs 11 14} {
     puts $channel "nominal,$process,$n,$n.0,$p,$p.0"
 }
 close $channel
-lassign [run_script $root/scripts/encoder_fit.tcl -order $work_fit/order.csv] status output
+lassign [run_script $root/sweeps/encoder_fit.tcl -order $work_fit/order.csv] status output
 check "encoder_fit: ss and tt on one count fails" {$status != 0 && [string match "*no table orders them*" $output]}
 file delete -force $work_fit
 
 # datasheet plots: counts from a stack output, sensitivities, csv reading and the eye fold
-source $root/scripts/vth_shift.tcl
-source $root/scripts/plot_eye.tcl
+source $root/plots/vth_shift.tcl
+source $root/plots/plot_eye.tcl
 check "vth_shift: count of a known recursion" {[predicted_count 0.8 0.43 0.9697 0.5465] == 13}
 check "vth_shift: fractional count of a known recursion" {abs([predicted_shares 0.8 0.43 0.9697 0.5465] - 12.290) < 0.002}
 check "vth_shift: a higher stack output counts fewer shares" {[predicted_shares 0.81 0.43 0.9697 0.5465] < [predicted_shares 0.8 0.43 0.9697 0.5465]}
@@ -224,7 +258,7 @@ check "plot_eye: first one bit moves the phase" {[lindex [split [fold {0} {1} 1e
 check "plot_eye: no sample inside the sequence fails" {[catch {fold {0 1e-9} {0 0} 1e8 1e-3 0}]}
 
 # model bench: block-bench logs, the core's accumulator, and the model on known parameters
-source $root/scripts/model_bench.tcl
+source $root/benches/model_bench.tcl
 set work_model [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] espel_model_[pid]]
 file mkdir $work_model
 
@@ -321,22 +355,22 @@ file delete -force $work_model
 
 # flow report and the wire load of the routed netlist
 foreach {case setup hold violations} {flow_report.rpt 21.5 -0.04 3 flow_report_clk.rpt 18.25 0.5 1} {
-    lassign [run_script $root/scripts/flow_figures.tcl $cases/$case] status output
+    lassign [run_script $root/benches/flow_figures.tcl $cases/$case] status output
     check "flow_figures $case" {$status == 0 && [figure $output setup_slack_ns] == $setup
         && [figure $output hold_slack_ns] == $hold && [figure $output violations] == $violations}
 }
 foreach case {flow_report_garbled.rpt flow_report_no_fast.rpt no_such_file.rpt} {
-    lassign [run_script $root/scripts/flow_figures.tcl $cases/$case] status output
+    lassign [run_script $root/benches/flow_figures.tcl $cases/$case] status output
     check "flow_figures refuses $case" {$status != 0 && ![string match "*violations =*" $output]}
 }
 set work_flow [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] espel_flow_[pid]]
 file mkdir $work_flow
 set channel [open $work_flow/newer.v w]; puts $channel "module espel_ctrl; endmodule"; close $channel
 file mtime $work_flow/newer.v [expr {[file mtime $cases/flow_report.rpt] + 10}]
-lassign [run_script $root/scripts/flow_figures.tcl $cases/flow_report.rpt $work_flow/newer.v] status output
+lassign [run_script $root/benches/flow_figures.tcl $cases/flow_report.rpt $work_flow/newer.v] status output
 check "flow_figures refuses a report older than its netlist" {$status != 0 && ![string match "*violations =*" $output]}
 
-lassign [run_script $root/scripts/gates2spice.tcl -spef $cases/flow_wire.spef -wire clk \
+lassign [run_script $root/flow/gates2spice.tcl -spef $cases/flow_wire.spef -wire clk \
     $cases/flow_netlist.v $work_flow/wire.spice] status output
 set spice ""
 if {$status == 0} {
@@ -347,7 +381,7 @@ if {$status == 0} {
 check "gates2spice: clk wire load from the SPEF total" {[string match "*\ncwire_clk clk VSS 1.25e-15\n*" $spice]}
 check "gates2spice: fill cell without devices" {[string match "*\nxFILLER_0_0 VDD VSS sg13g2_fill_2\n*" $spice]}
 foreach {label spef net} {garbled flow_wire_garbled.spef clk net_missing flow_wire.spef gclk file_missing no_such.spef clk} {
-    lassign [run_script $root/scripts/gates2spice.tcl -spef $cases/$spef -wire $net \
+    lassign [run_script $root/flow/gates2spice.tcl -spef $cases/$spef -wire $net \
         $cases/flow_netlist.v $work_flow/$label.spice] status output
     check "gates2spice refuses a wire load, $label" {$status != 0 && ![file exists $work_flow/$label.spice]}
 }

@@ -1,4 +1,4 @@
-// test case of scripts/gates2spice.tcl: every port on a kit cell, clk on the clock gate alone
+// test case of flow/gates2spice.tcl: every port on a kit cell, clk on the clock gate alone
 module espel_ctrl (clk, pd, resetb, cmpn, cmpp, gclk, det_en, hold, clr, share, cnt_en, ready, ncode, pcode);
   input clk;
   input pd;

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/encoder_fit.tcl ?-counts FILE? ?-rates FILE? ?-order FILE? ?-write 0|1?
+# usage: tclsh sweeps/encoder_fit.tcl ?-counts FILE? ?-rates FILE? ?-order FILE? ?-write 0|1?
 # Fits the two encoder tables for the largest worst-case margin to 1.0 to 2.0 V/ns and, with
 # -write 1, writes their thresholds into rtl/espel_ctrl.sv.
 
@@ -86,7 +86,7 @@ foreach row [read_csv $opt(-counts)] {
 }
 
 # counts of the order pairs, from the order bench at tt (doc/order_counts.csv, written by
-# scripts/mismatch.tcl): the nominal run and every mismatch sample, each a set of pairs of its own
+# sweeps/mismatch.tcl): the nominal run and every mismatch sample, each a set of pairs of its own
 set samples {}
 foreach row [read_csv $opt(-order)] {
     set sample [expr {[dict exists $row sample] ? [dict get $row sample] : "nominal"}]

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # prints edge_vns: of the rising and falling rates, the one farthest from the window centre
 
-set centre 1.5
+source [file join [file dirname [info script]] lib.tcl]
 
 proc read_figure {text name} {
     set matches [regexp -all -inline -line "^\\s*${name}\\s*=\\s*(\\S+)\\s*\$" $text]
@@ -13,14 +13,6 @@ proc read_figure {text name} {
         error "$name is not a positive number: $value"
     }
     return $value
-}
-
-proc pick_edge {rise fall} {
-    global centre
-    if {abs($fall - $centre) > abs($rise - $centre)} {
-        return $fall
-    }
-    return $rise
 }
 
 if {[info script] eq $argv0} {

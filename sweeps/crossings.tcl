@@ -1,9 +1,10 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/crossings.tcl ?-jobs 3? ?-blocks {driver comparator core order}?
-#        tclsh scripts/crossings.tcl bench BLOCK PASSIVES   (run by signoff as a command bench)
+# usage: tclsh sweeps/crossings.tcl ?-jobs 3? ?-blocks {driver comparator core order}?
+#        tclsh sweeps/crossings.tcl bench BLOCK PASSIVES   (run by signoff as a command bench)
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $root build crossings]
+source [file join $root benches lib.tcl]
 
 # crossing: signoff corner, --at values, passive corner put in its header (keep: the corner's own)
 set crossings {
@@ -19,24 +20,11 @@ set blocks {
         {rise_vns_4 fall_vns_4 rise_vns_0 fall_vns_0 rise_vns_7 fall_vns_7}}
     comparator {benches/offset.sp espel_comp offset_mv}
     core {benches/startup.sp {espel_core espel_ls} {settle_ns vs_margin_mv vs_n_v vs_p_v}}
-    order {scripts/order_bench.tcl espel_core
+    order {benches/order_bench.tcl espel_core
         {violations ncode_tt ncode_ss ncode_ff ncode_sf ncode_fs pcode_tt pcode_ss pcode_ff pcode_sf pcode_fs}}
 }
 set codes {4 0 7}
 set order_crossings {ff_wcs ss_bcs}
-
-proc slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spill {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-}
 
 # header: passive sections to another corner, and every section to its mismatch library
 proc rewrite {header passives mismatch} {
@@ -64,39 +52,6 @@ proc rewrite {header passives mismatch} {
     }
     set note "* crossing: passives $passives[expr {$mismatch ? ", mismatch" : ""}]"
     return [join [linsert $lines 1 $note] \n]
-}
-
-proc compose {deck header netlist {code {}}} {
-    global root
-    set lines [split [slurp [file join $root $deck]] \n]
-    set body [string map [list {$ROOT} $root] [join [lrange $lines 1 end] \n]]
-    if {$code ne "" && ![regsub -line {^\.param ncode=\S+ pcode=\S+} $body ".param ncode=$code pcode=$code" body]} {
-        error "$deck has no .param ncode= pcode= line"
-    }
-    return "[lindex $lines 0]\n$header\n.include $netlist\n$body"
-}
-
-# one ngspice run in its own folder; returns the log, or fails
-proc simulate {folder text} {
-    file mkdir $folder
-    spill [file join $folder run.sp] $text
-    set status [catch {exec sh -c "cd '$folder' && exec ngspice -b run.sp > run.log 2>&1"}]
-    set log [slurp [file join $folder run.log]]
-    if {$status} {
-        error "ngspice failed, see $folder/run.log"
-    }
-    if {[regexp -nocase {timestep too small|simulation\(s\) aborted} $log]} {
-        error "transient aborted, see $folder/run.log"
-    }
-    return $log
-}
-
-proc figure {log name} {
-    if {![regexp -line "^$name = (\\S+)" $log -> value] || ![string is double -strict $value]
-            || [string match -nocase *nan* $value]} {
-        error "no $name"
-    }
-    return $value
 }
 
 # command bench, run by signoff at one corner
@@ -220,7 +175,7 @@ proc config {} {
         lassign $entry - cells
         foreach passives $kinds {
             append text "\n\[\[bench\]\]\nname = \"${block}_$passives\"\n"
-            append text "command = \"tclsh scripts/crossings.tcl bench $block $passives\"\n"
+            append text "command = \"tclsh sweeps/crossings.tcl bench $block $passives\"\n"
             if {[llength $cells]} {
                 append text "cell = \[\"[join $cells {", "}]\"\]\n"
             }

@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/plot_grid.tcl ?-png FILE? ?-csv FILE?
+# usage: tclsh plots/plot_grid.tcl ?-png FILE? ?-csv FILE?
 # the model's edge rates over temperature at the VDDIO ends, compensated and with the tt codes held
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root scripts plot_lib.tcl]
+source [file join $root plots plot_lib.tcl]
 set plot::work [file join $root build model grid]
 
 set processes {ss tt ff sf fs}

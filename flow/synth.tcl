@@ -1,4 +1,4 @@
-# yosys -c scripts/synth.tcl
+# yosys -c flow/synth.tcl
 # Maps espel_ctrl onto the sg13g2 standard cells and writes build/synth/espel_ctrl.v.
 
 if {![info exists ::env(PDK_ROOT)]} {

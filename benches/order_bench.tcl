@@ -2,7 +2,7 @@
 # one wake-up of espel_core with the logic at each process corner; prints the order violations
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root scripts share_count.tcl]
+source [file join $root benches share_count.tcl]
 set processes {tt ss ff sf fs}
 
 # neighbouring process corners whose fractional counts must lie a share apart: {side weaker stronger}

@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/plot_counts.tcl ?-png FILE?
+# usage: tclsh plots/plot_counts.tcl ?-png FILE?
 # the extracted core's latched counts against temperature and VDDIO at each process corner
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root scripts plot_lib.tcl]
+source [file join $root plots plot_lib.tcl]
 
 set processes {ss tt ff sf fs}
 set vddios {3.0 3.3 3.6}

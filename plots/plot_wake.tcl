@@ -1,11 +1,11 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/plot_wake.tcl ?-png FILE? ?-corner tt? ?-rerun 1?
+# usage: tclsh plots/plot_wake.tcl ?-png FILE? ?-corner tt? ?-rerun 1?
 # the top bench's first wake-ups on the extracted core, through signoff, drawn from its wrdata;
 # -rerun 0 draws the last run again
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root scripts plot_lib.tcl]
-source [file join $root scripts share_count.tcl]
+source [file join $root plots plot_lib.tcl]
+source [file join $root benches share_count.tcl]
 
 set names {pd ready accn accp vthn vthp cmpn cmpp ncode pcode}
 

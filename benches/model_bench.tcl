@@ -1,12 +1,11 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/model_bench.tcl (a command bench of signoff/espel.toml, at one corner)
+# usage: tclsh benches/model_bench.tcl (a command bench of signoff/espel.toml, at one corner)
 # Block benches at the corner give model/espel_model.sv its parameters, the model runs in Icarus,
 # and a short whole-circuit run gives the transistors' counts, codes and edges to compare.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root scripts crossings.tcl]
-source [file join $root scripts order_bench.tcl]
-source [file join $root scripts edge_pick.tcl]
+source [file join $root benches lib.tcl]
+source [file join $root benches order_bench.tcl]
 
 # reset, PD and clock as in the order bench's deck, then two pad edges, in ns
 # READY comes at most 1.05 us after PD falls at any corner, so DOUT waits until 1.6 us.

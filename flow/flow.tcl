@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/flow.tcl
+# usage: tclsh flow/flow.tcl
 # Places and routes build/synth/espel_ctrl.v with the stock OpenROAD flow of flow/config.mk and
 # leaves the routed netlist, its parasitics and the flow report in build/flow.
 
@@ -64,7 +64,7 @@ proc cell_counts {path} {
 set before [cell_counts $netlist]
 set after  [cell_counts $routed]
 set channel [open [file join $out cells.txt] w]
-puts $channel "# written by scripts/flow.tcl: cells of the synthesised and the routed espel_ctrl"
+puts $channel "# written by flow/flow.tcl: cells of the synthesised and the routed espel_ctrl"
 puts $channel [format "%-18s %11s %6s" cell synthesised routed]
 set totals {0 0 0}
 foreach cell [lsort [dict keys [dict merge $before $after]]] {

@@ -1,11 +1,11 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/plot_eye.tcl ?-png FILE? ?-corners {tt ss}? ?-rerun 1?
+# usage: tclsh plots/plot_eye.tcl ?-png FILE? ?-corners {tt ss}? ?-rerun 1?
 # PRBS7 eyes at the 10 pF node from the prbs bench of signoff/espel.toml, 100 and 150 Mb/s;
 # -rerun 0 draws the last runs again
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root scripts plot_lib.tcl]
-source [file join $root scripts prbs_reached.tcl]
+source [file join $root plots plot_lib.tcl]
+source [file join $root benches prbs_reached.tcl]
 
 set bitrates {100e6 150e6}
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/icarus_bench.tcl TESTBENCH FIGURE
+# usage: tclsh benches/icarus_bench.tcl TESTBENCH FIGURE
 # Compiles espel_ctrl and the real-number model with verif/TESTBENCH.sv in Icarus, runs it with the
 # plusargs of verif/TESTBENCH.plusargs when that file exists, and prints its one FIGURE line.
 

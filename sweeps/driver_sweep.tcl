@@ -1,16 +1,19 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/driver_sweep.tcl ?-process {tt ss}? ?-temp {27}? ?-vddio {3.3}? ?-code {0 7}? ?-jobs 2? ?-csv file?
+# usage: tclsh sweeps/driver_sweep.tcl ?-process {tt ss}? ?-temp {27}? ?-vddio {3.3}? ?-code {0 7}? ?-jobs 2? ?-csv file?
+#     ?-netlist extracted|schematic?
+# -netlist extracted reads the level shifter and the driver from build/extracted, which
+# `signoff extract signoff/driver.toml espel_ls espel_drv` writes.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set options [dict create process {tt ss ff sf fs} temp {-40 27 105} vddio {3.0 3.3 3.6} \
-    code {0 1 2 3 4 5 6 7} jobs 2 csv [file join $root doc driver_sweep.csv]]
+    code {0 1 2 3 4 5 6 7} jobs 2 csv [file join $root doc driver_sweep.csv] netlist extracted]
 foreach {key value} $argv {
     set key [string trimleft $key -]
     if {![dict exists $options $key]} { puts stderr "unknown option -$key"; exit 2 }
     dict set options $key $value
 }
 dict with options {}
-set jobs [expr {min(max($jobs, 1), 2)}]
+set jobs [expr {min(max($jobs, 1), 8)}]
 
 # corner header
 set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
@@ -50,8 +53,22 @@ set title [lindex $bench 0]
 set body [join [lrange $bench 1 end] \n]
 
 set cells {}
-foreach cell {espel_ls espel_predrv espel_out espel_drv} {
-    lappend cells ".include [file join $root spice $cell.spice]"
+if {$netlist eq "extracted"} {
+    foreach cell {espel_ls espel_drv} {
+        set path [file join $root build extracted $cell.spice]
+        if {![file exists $path]} {
+            puts stderr "no $path: run signoff extract signoff/driver.toml espel_ls espel_drv"
+            exit 2
+        }
+        lappend cells ".include $path"
+    }
+} elseif {$netlist eq "schematic"} {
+    foreach cell {espel_ls espel_predrv espel_out espel_drv} {
+        lappend cells ".include [file join $root spice $cell.spice]"
+    }
+} else {
+    puts stderr "-netlist is extracted or schematic"
+    exit 2
 }
 
 # one folder a run
@@ -79,7 +96,7 @@ foreach p $process {
     }
 }
 
-# at most two ngspice processes at once
+# at most -jobs ngspice processes at once
 set running 0
 set results [dict create]
 set failures 0
@@ -129,7 +146,7 @@ vwait done
 set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
 
 set out [open $csv w]
-puts $out "# written by scripts/driver_sweep.tcl from benches/driver.sp, ncode = pcode = code, [llength [dict keys $results]] runs"
+puts $out "# written by sweeps/driver_sweep.tcl from benches/driver.sp, $netlist level shifter and driver, ncode = pcode = code, [llength [dict keys $results]] runs"
 puts $out "process,temp,vddio,code,units,rise_vns,fall_vns"
 foreach p $process {
     foreach t $temp {

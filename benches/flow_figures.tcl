@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/flow_figures.tcl REPORT ?NETLIST?
+# usage: tclsh benches/flow_figures.tcl REPORT ?NETLIST?
 # Prints the worst setup and hold slack over the flow's corners and its count of violations, from
 # the report that flow/report.tcl writes. A report older than NETLIST is refused.
 #

@@ -21,9 +21,10 @@ supply (VDD 1.08 to 1.32 V, VDDIO 3.0 to 3.6 V) and junction temperature (-40 to
  VREFN, VREFP -------> detectors (accumulator hold level, and with VDDIO the comparator threshold)
 ```
 
-espel_core holds the two detectors, the two StrongARM comparators and the phase generator. It is
-drawn in Magic by layout/espel_core.tcl and every whole-circuit bench simulates its extracted
-netlist. Two one-unit sampling capacitors share with the accumulator in turn, two shares a clock
+espel_core holds the two detectors, the two StrongARM comparators and the phase generator, and
+espel_drv the pre-driver and the output stage. The four analog cells (espel_core, espel_comp,
+espel_ls and espel_drv) are drawn in Magic by the scripts in layout/, and every whole-circuit bench
+simulates their extracted netlists, with estimated loads on the wires between the cells. Two one-unit sampling capacitors share with the accumulator in turn, two shares a clock
 period, and the comparator's threshold rises with VDDIO (0.06 VDDIO + 0.64 VREF) so that the count
 weighs supply and device strength as the output stage does. The logic runs as RTL under ngspice's
 d_cosim with Icarus in the whole-circuit benches, and as its synthesised sg13g2 netlist in
@@ -104,8 +105,10 @@ plots (`make plots`, outside CI) also need gnuplot (Debian package gnuplot-nox).
 line of `signoff` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 miss is on the pending list, signoff/pending, which CI prints.
 
-Run the whole circuit at typical (tt, 27 C, VDD 1.2 V, VDDIO 3.3 V), which prints the codes, the
-READY time and both edge rates:
+Run the whole circuit once at typical (tt, 27 C, VDD 1.2 V, VDDIO 3.3 V). The command prints the
+top bench's shortened figure line and its rows for that one run, and ends with a summary read from
+the run's log by benches/top_summary.tcl: the NMOS and PMOS share counts, Ncode and Pcode, the
+READY time after PD falls, and the rising and falling edge rates at the 10 pF node:
 
     make typical
 
@@ -115,12 +118,14 @@ configuration in signoff/):
     make test
 
 Both build the logic from source first (Icarus image for d_cosim, Yosys netlist, transistor
-netlist) and draw the core (`make layout`). Outside CI, `make sweep-detector` and
-`make sweep-driver` run the detector and driver sweeps, `make core-counts
+netlist) and draw the four analog cells (`make layout`). Outside CI, `make sweep-detector` and
+`make sweep-driver` run the detector and driver sweeps (the driver on its extraction, after
+`signoff extract signoff/driver.toml espel_ls espel_drv`), `make core-counts
 CORE_NETLIST=build/extracted/espel_core.spice` runs one wake-up of the extracted core at every sweep
-condition (after `signoff extract signoff/core.toml espel_core`), `tclsh scripts/encoder_fit.tcl
--write 1` fits the encoder tables to those counts, and `make mismatch` and `make crossings` run the
-mismatch samples and the crossings of the specification's ranges. `make layout-png` draws the
+condition (after `signoff extract signoff/core.toml espel_core`), `tclsh sweeps/encoder_fit.tcl
+-write 1` fits the encoder tables to those counts and the driver sweep's rates, `make mismatch` and
+`make crossings` run the mismatch samples and the crossings of the specification's ranges, and
+`tclsh sweeps/ranges.tcl` runs the top bench at the ends of the VREF and CLK ranges. `make layout-png` draws the
 layout pictures, `make plots` the datasheet's plots, `make model-bench MODEL_CORNER=ss` runs the
 model against the transistors at one corner, and `make model-grid` runs the model over a dense
 grid of temperature and VDDIO at every process and draws doc/edge_grid.png (record in
@@ -129,7 +134,7 @@ doc/model_grid.csv and doc/model.rst).
 ## Documents
 
 doc/datasheet.rst is the reference manual of the macro. doc/detector.rst gives the
-detector design, its sweep and the encoder fit, doc/layout.rst the drawn core, doc/model.rst the
+detector design, its sweep and the encoder fit, doc/layout.rst the four drawn cells, doc/model.rst the
 model, doc/flow.rst the logic's flow, doc/mismatch.rst and doc/crossings.rst the runs outside CI, doc/design_review.rst the review
 of the plan, doc/failures.rst the design failures met and their fixes, and doc/cpu_time.rst the CPU
 time of each bench.
