@@ -14,10 +14,18 @@ figures were taken on the schematic of the first release and were not timed agai
      - Simulated time
      - CPU time at tt
      - Runs in a sign-off run
-   * - top, extracted core
+   * - top, extracted core, level shifters and driver
+     - 4.2 us, three wake-ups
+     - 4 min 37 s
+     - 21
+   * - top, extracted core, level shifters and driver, before the deck was shortened
+     - 4.9 us, three wake-ups
+     - 5 min 11 s
+     - (not signed off)
+   * - top, extracted core, schematic driver
      - 4.9 us, three wake-ups
      - 4 min 24 s
-     - 21
+     - (not signed off)
    * - top, schematic core, two shares a period
      - 4.9 us, three wake-ups
      - 2 min 56 s
@@ -27,7 +35,7 @@ figures were taken on the schematic of the first release and were not timed agai
      - 2 min 40 s
      - (not signed off)
    * - prbs, 100 Mb/s
-     - 4.5 us, one wake-up and 127 bits
+     - 3.38 us, one wake-up and 128 bits (4.5 us in the first release)
      - 5 min 50 s (first release, schematic)
      - 10 (150 Mb/s runs are shorter)
    * - detection, logic in transistors
@@ -102,3 +110,25 @@ during it, and the model bench took 159 to 189 s for its whole-circuit run.
 The clean clone of commit cbfe2ff, which changes comments and test-case header lines only, took
 1758 s of CI wall time, within 30 minutes, with "104 passed, 0 failed" and SIGNOFF PASS on both
 configurations. The same decks thus took between 1758 and 2150 s on this machine.
+
+The driver drawn
+----------------
+
+With the level shifters and the driver extracted (14 fF and 640 fF of wiring, and the drawn
+junctions of 174 devices), one top run at tt, 27 C, 3.3 V took 5 min 11 s of CPU for the 4.9 us
+deck, against 4 min 24 s with the schematic driver (ngspice alone on the deck that ``make typical``
+wrote, timed with /usr/bin/time while seven other runs shared the machine). This was timed before
+any deck was shortened.
+
+The decks were then shortened where they idle, with no row dropped. The top bench sends its pad
+edges at 2.5 us, 0.3 us after the latest READY of the full wake-up (2.2 us at ss, 105 C, 3.0 V),
+where it sent them at 2.95 us, moves the last power-down and wake-up by as much, and stops 0.45 us
+after that wake-up's latest READY, at 4.2 us in place of 4.9 us. The same run at tt then took
+4 min 37 s. The PRBS deck lowers PD at 0.7 us in place of 1.0 us and sends its first bit at
+2.1 us. On the shortened top deck the run at ss, 105 C, 3.0 V gave the same figures as before
+(READY 1.001 us, edge 1.307 V/ns), and the PRBS runs at fs reached 100 and 99.99 percent.
+
+A powerdown deck that also measures after a full wake-up ran 3.6 us in 4 min 55 s at ff, 105 C,
+but at ss, -40 C its transistor-level wake-up took over 16 CPU-minutes before it stopped
+(doc/failures.rst), which would have made that run the last of CI by a wide margin. The signed-off
+deck stays at 1.5 us from power-up.

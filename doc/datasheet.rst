@@ -139,6 +139,49 @@ manual is taken at the 10 pF node. The testbenches drive every input pin through
 VDD and hold RESETB low and PD high until both supplies are up. The ESD clamps belong to the pad
 ring, and the 2 pF at the pad stands for them.
 
+The ranges of VREFN, VREFP and the CLK frequency are shown by runs of the top bench at their ends
+(``tclsh sweeps/ranges.tcl``, recorded in doc/ranges.csv), outside CI. Each runs at the four
+conditions that hold the least margin of a row that VREF or the clock moves: ss, -40 C, 3.0 V
+(accumulator_low), ss, 105 C, 3.0 V (ready_time), fs, 105 C, 3.6 V (slowest edge) and ff, -40 C,
+3.0 V (fastest edge). Each condition ran once under signoff sim, and the deck that signoff wrote
+then ran again with one change, VREF on both pins or the clock period. The netlists were the
+extracted core, level shifters and driver with the logic as RTL, on the top deck of 4.9 us that
+preceded its shortening (doc/cpu_time.rst). Every run met every row of the top bench, with no
+fault.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Edge rates (V/ns)
+     - Latest READY (us)
+     - Accumulator (V)
+   * - VREF 0.55 V, CLK 20 MHz
+     - 1.182 to 1.675
+     - 1.001
+     - 0.416 to 0.606
+   * - VREF 0.54 V
+     - 1.182 to 1.527
+     - 0.951
+     - 0.412 to 0.602
+   * - VREF 0.56 V
+     - 1.182 to 1.701
+     - 1.051
+     - 0.421 to 0.611
+   * - CLK 16 MHz
+     - 1.173 to 1.683
+     - 1.264
+     - 0.419 to 0.607
+   * - CLK 24 MHz
+     - 1.187 to 1.702
+     - 0.826
+     - 0.415 to 0.606
+
+A step of 10 mV in VREF moves the counts by one or two shares at the slow conditions and can move
+a code by up to two (Pcode 6 to 4 at ss, -40 C, 3.0 V and VREF 0.54 V), because V0 and VTH both
+scale with it. A faster clock shortens the sampling phases, and at ss, -40 C, 24 MHz both counts
+rise by one share.
+
 Each sign-off corner pairs a process corner with the supplies, temperature and passive corners
 below. The rows of the whole circuit also run at -40 and 105 C and at VDDIO 3.0 and 3.6 V at every
 corner, 20 conditions in all.
@@ -288,6 +331,11 @@ stacks, the threshold networks and the comparators draw no bias, no current flow
 VREFP, and the pad is high-impedance. The codes stay latched. A PD pulse during a wake-up abandons
 it, and the next falling edge of PD starts the sequence again from the synchroniser (see the
 wake-up waveform under Plots).
+
+The power-down current in the table is taken with PD held high from power-up. After a full
+wake-up with PD raised again, the state in which a user leaves the macro, the same netlists drew
+1.786 uA at ff, 105 C against 1.760 uA from power-up (extracted core, schematic driver, one run
+outside CI). That state is not yet measured at every corner (doc/failures.rst).
 
 RESETB low clears the sequence and READY like PD and also sets both codes to 4. Because the codes
 are held through power-down, RESETB is the only way to give them a known value before the first

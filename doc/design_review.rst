@@ -118,9 +118,12 @@ run that covers the case in this release, or says that its step is not built yet
      - The powerdown bench held PD high from power-up, and after a full wake-up the same netlists
        draw more (1.7876 uA at ff).
      - degrading
-     - benches/powerdown.sp measures from power-up and again after a full wake-up with PD raised,
-       and prints the larger as total_ua.
-     - Row powerdown_current at every corner.
+     - The powerdown bench measures from power-up and again after a full wake-up with PD raised,
+       and prints the larger.
+     - Not met. The deck with both states gave 1.786 uA at ff, 105 C against 1.760 uA from
+       power-up, but at ss, -40 C the wake-up of the routed logic in transistors did not finish
+       (doc/failures.rst), so row powerdown_current still takes the power-up state. On the pending
+       list.
    * - R21
      - The datasheet gave no minimum or maximum for VREF or the CLK frequency.
      - degrading

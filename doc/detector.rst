@@ -117,7 +117,8 @@ Encoder tables
 --------------
 
 sweeps/encoder_fit.tcl reads the counts (doc/core_counts.csv by default) and the driver chain's
-edge rates at every condition and code (doc/driver_sweep.csv, from sweeps/driver_sweep.tcl), and
+edge rates at every condition and code (doc/driver_sweep.csv, from sweeps/driver_sweep.tcl on the
+extracted level shifters and driver), and
 chooses for each side the monotone table with the largest worst-case margin to 1.0 to 2.0 V/ns, in
 log edge rate, over every condition that lands on each count. Ties are broken by the sum of squared
 log distances from 1.41 V/ns. With ``-write 1`` the script writes the thresholds (the count at
@@ -131,7 +132,7 @@ counts from doc/order_counts.csv, which ``make mismatch`` writes: the nominal ru
 samples at tt (seed 1). For each pair of corners the table must step above the highest count that
 the stronger corner gave in any of these eleven runs and at or below the lowest count that the
 weaker corner gave, so a count that mismatch moves within the spread of the runs, on either corner,
-keeps the pair apart. The run of 23 December 2026 gives:
+keeps the pair apart. The fit on the extracted driver's rates gives:
 
 .. list-table::
    :header-rows: 1
@@ -144,18 +145,20 @@ keeps the pair apart. The run of 23 December 2026 gives:
    * - NMOS
      - ff 10 to 11, tt 12 to 13, ss 15 to 16, fs 11 to 12, sf 13 to 14
      - 12 (ff, tt), 14 to 15 (tt, ss), 13 (fs, sf)
-     - 10, 12, 13, 15, 24, 25, never
-     - 19.5 percent
+     - 9, 12, 13, 15, 20, 25, never
+     - 19.0 percent
    * - PMOS
      - ff 10 to 11, tt 12 to 13, ss 15 to 17, sf 11 to 12, fs 14 to 15
      - 12 (ff, tt), 14 to 15 (tt, ss), 13 to 14 (sf, fs)
      - 10, 12, 13, 15, 20, 21, never
-     - 16.3 percent
+     - 17.0 percent
 
 The predicted margin comes from the counts of doc/core_counts.csv and the rates of
-doc/driver_sweep.csv, not from a top bench run; the top bench figures are in the README. Against
-the tables of the previous fit (NMOS step at 17 in place of 15, PMOS at 14 in place of 15), only
-counts of 15 and 16 on the NMOS side and 14 on the PMOS side change code. Two further draws of ten
+doc/driver_sweep.csv, not from a top bench run; the top bench figures are in the README. On the
+schematic driver's rates (doc/driver_sweep_schematic.csv) the same fit gave NMOS thresholds 10, 12,
+13, 15, 24, 25 (19.5 percent) and the PMOS table above (16.3 percent). The extracted driver is up to
+2.5 percent slower (doc/layout.rst), and against that earlier NMOS table only counts of 9 and of 20
+to 23 change code. Two further draws of ten
 samples each (``tclsh sweeps/mismatch.tcl -seed 1 -benches order`` and ``-seed 2``, written to
 doc/order_counts_seed1.csv and doc/order_counts_seed2.csv), which the fit does not read, check the
 tables: doc/mismatch.rst gives all three draws.

@@ -253,3 +253,16 @@ well. Fix: the planted layout fault (drv_bit2_enable_slip) takes the bit-2 NG ha
 the base leg's enable line, a wiring slip that leaves every device in place and switches the four
 bit-2 NMOS units at every Ncode. The schematic width slip stays as an LVS fault of
 signoff/driver.toml. Runs: make layout and signoff extract on patched copies.
+
+Transistor-level wake-up in the powerdown deck at ss, -40 C
+----------------------------------------------------------
+
+The powerdown bench was to measure after a full wake-up as well as from power-up, and give the
+larger. At ff, 105 C that deck ran 3.6 us in 4 min 55 s and gave 1.786 uA after the wake-up
+against 1.760 uA from power-up (extracted core, schematic driver). At ss, -40 C the routed logic
+in transistors ran 0.59 us into the wake-up in 16 CPU-minutes and stopped there with "timestep too
+small" at node rstb, the RESETB net that drives every flip-flop's reset through the bench's 200
+ohm. With method=gear the run had not finished after 24 CPU-minutes. Cause: not found. Not fixed:
+the signed-off deck measures from power-up only, and the item stands on the pending list. The top
+bench, whose logic runs as RTL, wakes up at ss, -40 C in a few minutes, and the detection bench
+runs the same wake-up in transistors at tt only.
