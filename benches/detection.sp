@@ -29,6 +29,9 @@ rser padx load 20
 cload load 0 10p
 cready ready 0 5f
 
+* gear, because trapezoidal steps ring on the 200 ohm input nets at the first shares and stop the run
+.option method=gear
+
 .control
 set num_threads=1
 save i(vvdd) i(vvddio) v(ready) v(pd)

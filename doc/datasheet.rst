@@ -43,6 +43,11 @@ that the flow added.
    Layout of espel_core (295 um by 109 um) as ``make layout`` draws it, pictured by
    ``make layout-png``.
 
+.. figure:: espel_drv_layout.png
+
+   Layout of espel_drv (97.9 um by 48.5 um), pre-driver legs above and below the output rows and
+   the PAD bus between them (doc/layout.rst).
+
 Pins
 ----
 
@@ -273,8 +278,8 @@ Drive codes
 ~~~~~~~~~~~
 
 Each side's code is the number of its encoder thresholds at or below its count. The tables are
-fitted to the counts of the extracted core, as the detector note describes in its section
-"Encoder tables". Code c enables 4 + c units on its side, so a larger count gives a stronger
+fitted to the counts of the extracted core and the edge rates of the extracted driver, as the
+detector note describes in its section "Encoder tables". Code c enables 4 + c units on its side, so a larger count gives a stronger
 driver.
 
 .. list-table::
@@ -284,10 +289,10 @@ driver.
      - NMOS count (shares)
      - PMOS count (shares)
    * - 0
-     - 1 to 9
+     - 1 to 8
      - 1 to 9
    * - 1
-     - 10 to 11
+     - 9 to 11
      - 10 to 11
    * - 2
      - 12
@@ -296,10 +301,10 @@ driver.
      - 13 to 14
      - 13 to 14
    * - 4
-     - 15 to 23
+     - 15 to 19
      - 15 to 19
    * - 5
-     - 24
+     - 20 to 24
      - 20
    * - 6
      - 25 to 48

@@ -48,52 +48,58 @@ a timed real-number model of the whole macro around the logic's own RTL (doc/mod
 
 ## Results
 
-The figures come from `signoff run` on signoff/core.toml and signoff/espel.toml in a clean clone of
-commit 7671339 (CI wall time 2150 s, "104 passed, 0 failed", SIGNOFF PASS on both), over the 30-minute target (doc/cpu_time.rst). The
-whole-circuit benches simulate the extracted espel_core and espel_comp with the level shifters,
-pre-driver and output stage as schematics with estimated wire loads ("extracted core, schematic
-driver"); the powerdown and detection benches run the logic as its routed netlist in transistors.
-Rows at every corner also run at -40 and 105 C and at VDDIO 3.0 and 3.6 V.
+The figures come from `signoff run` on signoff/core.toml, signoff/driver.toml and
+signoff/espel.toml in a clean clone of commit @@COMMIT@@ (@@CI@@). Every whole-circuit bench
+simulates the four analog cells (espel_core, espel_comp, espel_ls and espel_drv) extracted from
+their layout, with estimated loads on the wires between the cells ("extracted"). The powerdown and
+detection benches run the logic as its routed netlist in transistors, the others as RTL. signoff's
+own table calls the whole-circuit figures "on the schematic", because the five sg13g2 buffers
+outside the logic block have no layout yet. Rows at every corner also run at -40 and 105 C and at
+VDDIO 3.0 and 3.6 V.
 
 | row | limit | worst | unit | where | range | source | status |
 |---|---|---|---|---|---|---|---|
-| function_typical (faults) | at most 0 | 0 | | tt | 0 | extracted core, schematic driver | met |
-| function (faults) | at most 0 | 0 | | every corner | 0 | extracted core, schematic driver | met |
-| edge_rate | 1.0 to 2.0 | 1.188 | V/ns | fs, 105 C, 3.6 V | 1.188 to 1.664 | extracted core, schematic driver | met, 18.8 % margin |
-| edge_rate_tight (stretch) | 1.2 to 1.8 | 1.188 | V/ns | fs, 105 C, 3.6 V | 1.188 to 1.664 | extracted core, schematic driver | missed, 1 of 20 outside |
-| ready_time | at most 2.0 | 1.001 | us | ss, 105 C, 3.0 V | 0.601 to 1.001 | extracted core, schematic driver | met |
-| accumulator_low | at least 0.4 | 0.416 | V | ss, -40 C, 3.0 V | 0.416 to 0.432 | extracted core, schematic driver | met |
-| accumulator_high | at most 0.9 | 0.614 | V | sf, 105 C, 3.6 V | 0.552 to 0.614 | extracted core, schematic driver | met |
-| prbs7_100 | at least 90 | 100 | % | every corner | 100 | extracted core, schematic driver | met |
-| prbs7_150 (stretch) | at least 90 | 99.95 | % | ff | 99.95 to 99.99 | extracted core, schematic driver | met |
-| powerdown_current | at most 2 | 1.760 | uA | ff | 0.005 to 1.760 | extracted core, schematic driver, routed logic | met, 240 nA margin |
-| detection_current | at most 200 | 169.8 | uA | tt | | extracted core, schematic driver, routed logic | met |
+| function_typical (faults) | at most 0 | 0 | | tt | 0 | extracted | met |
+| function (faults) | at most 0 | 0 | | every corner | 0 | extracted | met |
+| edge_rate | 1.0 to 2.0 | 1.182 | V/ns | fs, 105 C, 3.6 V | 1.182 to 1.690 | extracted | met, 18.2 % margin |
+| edge_rate_tight (stretch) | 1.2 to 1.8 | 1.182 | V/ns | fs, 105 C, 3.6 V | 1.182 to 1.690 | extracted | missed, 1 of 20 outside |
+| ready_time | at most 2.0 | 1.001 | us | ss, 105 C, 3.0 V | 0.601 to 1.001 | extracted | met |
+| accumulator_low | at least 0.4 | 0.416 | V | ss, -40 C, 3.0 V | 0.416 to 0.432 | extracted | met |
+| accumulator_high | at most 0.9 | 0.614 | V | sf, 105 C, 3.6 V | 0.552 to 0.614 | extracted | met |
+| prbs7_100 | at least 90 | 100 | % | every corner | 100 | extracted | met |
+| prbs7_150 (stretch) | at least 90 | 99.95 | % | ff | 99.95 to 99.99 | extracted | met |
+| powerdown_current | at most 2 | 1.798 | uA | ff | 0.004 to 1.798 | extracted, routed logic | met, 202 nA margin |
+| detection_current | at most 200 | 170.0 | uA | tt | | extracted, routed logic | met |
 | codes_ordered | at most 0 | 0 | | five processes at 27 C | | extracted core, schematic level shifter | met |
 | process_gap (own row) | at least 1 | 2.017 | shares | five processes at 27 C | | extracted core, schematic level shifter | met |
 | detector_startup (core) | at most 100 | 9.80 | ns | ss | 4.19 to 9.80 | extracted core, schematic level shifter | met |
-| stack_headroom (own row) | at least 0 | 315 | mV | ss | 315 to 361 | extracted core, schematic level shifter | met |
+| stack_headroom (own row) | at least 0 | 315 | mV | ss | 315 to 361 | extracted core and level shifter | met |
 | comparator_offset | sigma at most 5 | 1.93 | mV | tt, 20 seeds | | extracted comparator | met |
 | logic_bench | at most 0 | 0 | | RTL inside the model | | RTL | met |
 | logic_reset | at most 0 | 0 | | RTL | | RTL | met |
-| model_agreement | at most 10 | 0.664 | % | ss | 0.278 to 0.664 | model against extracted core, schematic driver | met |
-| model_edge_rate (own row) | 1.0 to 2.0 | 1.255 | V/ns | ff | 1.255 to 1.558 | model | met |
-| flow_setup_slack | at least 0 | 9.219 | ns | slow | | routed logic | met |
-| flow_hold_slack | at least 0 | 0.114 | ns | fast | | routed logic | met |
+| model_agreement | at most 10 | 1.15 | % | ss | 0.194 to 1.15 | model against extracted | met |
+| model_edge_rate (own row) | 1.0 to 2.0 | 1.251 | V/ns | ff | 1.251 to 1.555 | model | met |
+| flow_setup_slack | at least 0 | 9.367 | ns | slow | | routed logic | met |
+| flow_hold_slack | at least 0 | 0.132 | ns | fast | | routed logic | met |
 | flow_violations | at most 0 | 0 | | | | routed logic | met |
+| driver_span (own row, driver) | at least 0 | 0.411 | V/ns | ss, 105 C, 3.0 V | 0.411 to 1.088 | extracted level shifters and driver | met |
 
-signoff/core.toml also passes DRC (no violation) and LVS (352 devices and 13 ports match) on the
-drawn core. The four planted faults are caught: two in the core's schematic and layout script
-(LVS), an off-by-one encoder compare (logic bench) and a driver leg typed ten times too wide (row
-model_edge_rate, 2.639 V/ns at tt). In the model bench at tt (same CI run) the whole circuit counts
-12 shares on the NMOS side and 13 on the PMOS side, latches Ncode 2 and Pcode 3, READY rises
-0.70 us after PD falls, and the edges are 1.54 V/ns rising and 1.37 V/ns falling. The NMOS level
-after share 12 lies under 1 mV above the threshold at tt, so a run with another time step or
-another history before the wake-up can latch 13 and Ncode 3 there (doc/model.rst). Outside CI,
-18 mismatch samples at the three conditions of least margin stay between 1.175 and 1.701 V/ns
-(doc/mismatch.rst), and the model over a dense grid of temperature and VDDIO keeps every point
-inside 1.0 to 2.0 V/ns with the codes it detects, where 152 of 2015 points fall outside with the
-tt codes held (doc/model.rst). Every row is built and every binding row is met, and signoff/pending
-is empty. A clean-clone CI of cbfe2ff took 1758 s, within 30 minutes (doc/cpu_time.rst).
+signoff/core.toml passes DRC and LVS on the drawn core (352 devices and 13 ports match) and
+signoff/driver.toml on the drawn level shifter (10 devices, 6 ports) and driver (164 devices, 11
+ports). The five planted faults are caught: two in the core's schematic and layout script (LVS), a
+bit-1 NMOS unit typed ten times too wide in the driver's schematic (LVS), an off-by-one encoder
+compare (logic bench) and an enable slip in the driver's layout script (row model_edge_rate). At
+tt the whole circuit counts 12 shares on the NMOS side and 13 on the PMOS side, latches Ncode 2 and
+Pcode 3, READY rises 0.70 us after PD falls, and the edges are 1.549 V/ns rising and 1.340 V/ns
+falling (`make typical`). The slowest edge, 1.182 V/ns at fs, 105 C, 3.6 V, stays outside the
+stretch window: the encoder fit maximises the worst margin within the order bench's constraints,
+and this condition (NMOS count 11, code 1) sets it, so no table that keeps the process order
+does better (doc/detector.rst). Outside
+CI, the top bench at the ends of VREF (0.54 and 0.56 V) and CLK (16 and 24 MHz) meets every row at
+the conditions of least margin (doc/datasheet.rst). Every row of the specification is built and
+every binding row is met. signoff/pending holds two items of this step: the NMOS output unit's
+contacts against the code-0 peak current (doc/layout.rst) and the power-down current after a full
+wake-up (doc/failures.rst). @@CITIME@@
 
 ## Use
 
