@@ -132,3 +132,22 @@ A powerdown deck that also measures after a full wake-up ran 3.6 us in 4 min 55 
 but at ss, -40 C its transistor-level wake-up took over 16 CPU-minutes before it stopped
 (doc/failures.rst), which would have made that run the last of CI by a wide margin. The signed-off
 deck stays at 1.5 us from power-up.
+
+The clean clone of commit 9e0f663, the first with the extracted level shifters and driver and
+the shortened decks, took 2567 s of CI wall time (68 s for signoff/core.toml, 41 s for
+signoff/driver.toml, 2376 s for signoff/espel.toml), and its detection run stopped at 1.18 us
+with "timestep too small" at node pd. The 21 top runs took 265 to 426 s each and ended 1063 s
+into the espel.toml run, the ten PRBS runs 468 to 658 s each and ended at 1862 s, and the model
+bench and the planted faults took the last 500 s. The PRBS deck keeps a 0.1 ns step limit through
+the wake-up, so its cost grew most with the extracted driver. On the same deck the PRBS run at ff,
+150 Mb/s took 242 s of CPU with a 0.5 ns limit and 303 s with 0.25 ns, and reached 99.93 and 99.94
+percent against 99.95 percent, a saving too small to bring CI under 30 minutes, so the deck keeps
+its limit. The detection deck integrates with gear from commit 80096de on, which ran the same
+wake-up in 311 s of CPU and gave 170.03 uA (trapezoidal with a 0.5 ns limit gave 170.13 uA, and
+50 fF on each input pin 170.18 uA).
+
+The clean clone of commit 80096de, with the detection deck on gear, took 2425 s of CI wall time
+(63 s for signoff/core.toml, 36 s for signoff/driver.toml, 2255 s for signoff/espel.toml, of which
+259 s were the faults), with "112 passed, 0 failed" and SIGNOFF PASS on all three configurations.
+Its figures equal those of the run of 9e0f663 and add detection_current, 170.03 uA. CI stays over
+30 minutes with the extracted driver and stands on the pending list.

@@ -350,14 +350,14 @@ Electrical characteristics
 --------------------------
 
 Unless another run is named, every figure of this section comes from the clean-clone CI run of
-commit 7671339 (2150 s of wall time), in which ``signoff run signoff/espel.toml`` and
-``signoff run signoff/core.toml`` both gave SIGNOFF PASS.
+commit 80096de (CI wall time 2425 s, "112 passed, 0 failed"), in which ``signoff run`` on signoff/espel.toml, signoff/core.toml
+and signoff/driver.toml each gave SIGNOFF PASS.
 
 The worst figure is the one nearest its limit over every corner and condition of the row, with the
 range over those conditions in parentheses. The margin is the distance of the worst figure from
 its limit. Rows that count faults, violations or failures pass only at 0 and show "met" as their
-margin. The last three rows are the project's own, which hold the detectors and the model to their
-design. The sources are:
+margin. The last four rows are the project's own, which hold the detectors, the model and the
+driver's code span to their design. The sources are:
 
 .. list-table::
    :header-rows: 1
@@ -365,17 +365,21 @@ design. The sources are:
 
    * - Source
      - Netlist
-   * - extracted core, schematic driver
-     - The whole circuit with espel_core and espel_comp extracted from their layout, the level
-       shifters, pre-driver and output stage as schematics, and the logic as RTL under d_cosim.
-       Signoff's own table calls these figures "on the schematic", because the driver chain has
-       no layout.
-   * - extracted core, schematic driver, routed logic
+   * - extracted
+     - The whole circuit with espel_core, espel_comp, the nine espel_ls and espel_drv extracted
+       from their layout, estimated loads on the wires between the cells, and the logic as RTL
+       under d_cosim. Signoff's own table calls these figures "on the schematic", because the five
+       sg13g2 buffers outside the logic block have no layout yet.
+   * - extracted, routed logic
      - As above, with the logic as its routed sg13g2 netlist in transistors, clock tree and fanout
        buffers included, and the extracted wire load of CLK
    * - extracted core, schematic level shifter
      - espel_core extracted, with the schematic level shifter on its stack enable, and with the
        logic as RTL under d_cosim for the code rows
+   * - extracted core and level shifter
+     - As above, with the level shifter extracted
+   * - extracted level shifters and driver
+     - The driver chain alone (benches/driver_span.sp), with espel_ls and espel_drv extracted
    * - extracted comparator
      - espel_comp extracted, alone
    * - model
@@ -401,67 +405,67 @@ design. The sources are:
      - 0
      - tt
      - met
-     - extracted core, schematic driver
+     - extracted
    * - function (faults)
      - at most 0
      - 0
      - all 20 conditions
      - met
-     - extracted core, schematic driver
+     - extracted
    * - edge_rate
      - 1.0 to 2.0 V/ns
-     - 1.188 V/ns (1.188 to 1.664)
+     - 1.182 V/ns (1.182 to 1.690)
      - fs, 105 C, VDDIO 3.6 V
-     - 0.188 V/ns (18.8 percent)
-     - extracted core, schematic driver
+     - 0.182 V/ns (18.2 percent)
+     - extracted
    * - edge_rate_tight (stretch)
      - 1.2 to 1.8 V/ns
-     - 1.188 V/ns, 1 of 20 outside
+     - 1.182 V/ns, 1 of 20 outside
      - fs, 105 C, VDDIO 3.6 V
-     - missed by 0.012 V/ns
-     - extracted core, schematic driver
+     - missed by 0.018 V/ns
+     - extracted
    * - ready_time
      - at most 2.0 us
      - 1.001 us (0.601 to 1.001)
      - ss, 105 C, VDDIO 3.0 V
      - 0.999 us
-     - extracted core, schematic driver
+     - extracted
    * - accumulator_low
      - at least 0.4 V
      - 0.416 V (0.416 to 0.432)
      - ss, -40 C, VDDIO 3.0 V
      - 16 mV
-     - extracted core, schematic driver
+     - extracted
    * - accumulator_high
      - at most 0.9 V
      - 0.614 V (0.552 to 0.614)
      - sf, 105 C, VDDIO 3.6 V
      - 286 mV
-     - extracted core, schematic driver
+     - extracted
    * - prbs7_100
      - at least 90 percent
      - 100 percent (100 to 100)
      - every corner
      - 10 points
-     - extracted core, schematic driver
+     - extracted
    * - prbs7_150 (stretch)
      - at least 90 percent
      - 99.95 percent (99.95 to 99.99)
      - ff
      - 9.95 points
-     - extracted core, schematic driver
+     - extracted
    * - powerdown_current
      - at most 2 uA
-     - 1.760 uA (0.005 to 1.760)
+     - 1.798 uA (0.004 to 1.798)
      - ff
-     - 0.240 uA (12.0 percent)
-     - extracted core, schematic driver, routed logic
+     - 0.202 uA (10.1 percent)
+     - extracted, routed logic
    * - detection_current
      - at most 200 uA
-     - 169.8 uA
+     - 170.0 uA
      - tt
-     - 30.2 uA
-     - extracted core, schematic driver, routed logic
+     - 30.0 uA
+     - extracted, routed logic
    * - codes_ordered (violations)
      - at most 0
      - 0
@@ -482,10 +486,10 @@ design. The sources are:
      - extracted comparator
    * - model_agreement
      - at most 10 percent
-     - 0.664 percent (0.278 to 0.664)
+     - 1.15 percent (0.194 to 1.15)
      - ss
-     - 9.34 points
-     - model against extracted core, schematic driver
+     - 8.85 points
+     - model against extracted
    * - logic_bench (failures)
      - at most 0
      - 0
@@ -500,15 +504,15 @@ design. The sources are:
      - RTL
    * - flow_setup_slack
      - at least 0 ns
-     - 9.219 ns
+     - 9.367 ns
      - slow corner
-     - 9.219 ns
+     - 9.367 ns
      - routed logic
    * - flow_hold_slack
      - at least 0 ns
-     - 0.114 ns
+     - 0.132 ns
      - fast corner
-     - 0.114 ns
+     - 0.132 ns
      - routed logic
    * - flow_violations
      - at most 0
@@ -521,7 +525,7 @@ design. The sources are:
      - 315.2 mV (315.2 to 361.2)
      - ss
      - 315.2 mV
-     - extracted core, schematic level shifter
+     - extracted core and level shifter
    * - process_gap (project)
      - at least 1 share
      - 2.017 shares
@@ -530,15 +534,22 @@ design. The sources are:
      - extracted core, schematic level shifter
    * - model_edge_rate (project)
      - 1.0 to 2.0 V/ns
-     - 1.255 V/ns (1.255 to 1.558)
+     - 1.251 V/ns (1.251 to 1.555)
      - ff
-     - 0.255 V/ns
+     - 0.251 V/ns
      - model
+   * - driver_span (project, signoff/driver.toml)
+     - at least 0 V/ns
+     - 0.411 V/ns (0.411 to 1.088)
+     - ss, 105 C, VDDIO 3.0 V
+     - 0.411 V/ns
+     - extracted level shifters and driver
 
 The stretch row edge_rate_tight is missed at one of the 20 conditions and gates nothing. The core's
 own configuration also passes DRC (no violation) and LVS (352 devices and 13 ports match), catches
 both of its planted layout and schematic faults, and gives detector_startup 9.80 ns at ss over tt,
-ss and ff.
+ss and ff. The driver's configuration passes DRC and LVS on espel_ls and espel_drv and catches its
+planted schematic fault.
 
 In the same run the order bench gives the counts and codes below at 27 C with the tt supplies.
 The fractional count solves the accumulator recursion for n at the comparator's trip.
@@ -578,8 +589,8 @@ The fractional count solves the accumulator recursion for n at the comparator's 
      - 3
 
 At tt the whole circuit counts 12 shares on the NMOS side and 13 on the PMOS side, latches Ncode 2
-and Pcode 3, raises READY 0.701 us after PD falls and drives edges of 1.527 V/ns (rising) and
-1.338 V/ns (falling). Note that the NMOS accumulator at tt passes its threshold by under 1 mV after
+and Pcode 3, raises READY 0.701 us after PD falls and drives edges of 1.549 V/ns (rising) and
+1.340 V/ns (falling). Note that the NMOS accumulator at tt passes its threshold by under 1 mV after
 share 12, so a run with another time step or another history before the wake-up can count 13 and
 latch Ncode 3. The design failures note describes the case in its section "Whole circuit and core
 run apart on one count".

@@ -100,7 +100,8 @@ run that covers the case in this release, or says that its step is not built yet
      - degrading
      - Each step times one top run with its new extraction before anything is trimmed, and decks
        are shortened where they idle.
-     - doc/cpu_time.rst (top run with the extracted driver at tt); CI prints its wall time.
+     - doc/cpu_time.rst (top run with the extracted driver at tt); CI prints its wall time, which
+       stays over 30 minutes with the extracted driver (on the pending list).
    * - R18
      - A floating pad in the powerdown deck settles near 0.7 V, where a receiver that fails to cut
        off hardly conducts.

@@ -258,11 +258,23 @@ Transistor-level wake-up in the powerdown deck at ss, -40 C
 ----------------------------------------------------------
 
 The powerdown bench was to measure after a full wake-up as well as from power-up, and give the
-larger. At ff, 105 C that deck ran 3.6 us in 4 min 55 s and gave 1.786 uA after the wake-up
-against 1.760 uA from power-up (extracted core, schematic driver). At ss, -40 C the routed logic
-in transistors ran 0.59 us into the wake-up in 16 CPU-minutes and stopped there with "timestep too
+larger. At ff, 105 C that deck ran 3.6 us in 4 min 55 s and gave 1.786 uA after the wake-up against
+1.760 uA from power-up (extracted core, schematic driver). At ss, -40 C the routed logic in
+transistors ran 0.59 us into the wake-up in 16 CPU-minutes and stopped there with "timestep too
 small" at node rstb, the RESETB net that drives every flip-flop's reset through the bench's 200
-ohm. With method=gear the run had not finished after 24 CPU-minutes. Cause: not found. Not fixed:
-the signed-off deck measures from power-up only, and the item stands on the pending list. The top
-bench, whose logic runs as RTL, wakes up at ss, -40 C in a few minutes, and the detection bench
-runs the same wake-up in transistors at tt only.
+ohm. With method=gear the run had not finished after 24 CPU-minutes, while the machine was shared
+with a CI run. Cause: likely the trapezoidal ringing of the detection deck's entry below, but the
+cost at ss under gear was not resolved. Not fixed: the signed-off deck measures from power-up only,
+and the item stands on the pending list. The top bench, whose logic runs as RTL, wakes up at ss,
+-40 C in a few minutes, and the detection bench runs the same wake-up in transistors at tt only.
+
+Detection deck stopped with the extracted driver
+------------------------------------------------
+
+In the first CI run with the extracted level shifters and driver, the detection bench at tt
+stopped 0.18 us into its wake-up with "timestep too small" at node pd, the PD net that drives the
+routed logic through the bench's 200 ohm. With the schematic driver the same deck had run through.
+Cause: trapezoidal integration on the stiff input nets, where each pin has picoseconds of time
+constant (not separated further). Fix: the deck integrates with gear, and gives 170.03 uA where a
+0.5 ns step limit under trapezoidal integration gives 170.13 uA. Runs: the CI deck of commit
+9e0f663 in plain ngspice, three variants side by side.

@@ -48,14 +48,14 @@ a timed real-number model of the whole macro around the logic's own RTL (doc/mod
 
 ## Results
 
-The figures come from `signoff run` on signoff/core.toml, signoff/driver.toml and
-signoff/espel.toml in a clean clone of commit @@COMMIT@@ (@@CI@@). Every whole-circuit bench
-simulates the four analog cells (espel_core, espel_comp, espel_ls and espel_drv) extracted from
-their layout, with estimated loads on the wires between the cells ("extracted"). The powerdown and
-detection benches run the logic as its routed netlist in transistors, the others as RTL. signoff's
-own table calls the whole-circuit figures "on the schematic", because the five sg13g2 buffers
-outside the logic block have no layout yet. Rows at every corner also run at -40 and 105 C and at
-VDDIO 3.0 and 3.6 V.
+The figures come from `signoff run` on signoff/core.toml, signoff/driver.toml and signoff/espel.toml
+in a clean clone of commit 80096de (CI wall time 2425 s, "112 passed, 0 failed", SIGNOFF PASS on all
+three). Every whole-circuit bench simulates the four analog cells (espel_core, espel_comp, espel_ls
+and espel_drv) extracted from their layout, with estimated loads on the wires between the cells
+("extracted"). The powerdown and detection benches run the logic as its routed netlist in
+transistors, the others as RTL. signoff's own table calls the whole-circuit figures "on the
+schematic", because the five sg13g2 buffers outside the logic block have no layout yet. Rows at
+every corner also run at -40 and 105 C and at VDDIO 3.0 and 3.6 V.
 
 | row | limit | worst | unit | where | range | source | status |
 |---|---|---|---|---|---|---|---|
@@ -88,18 +88,18 @@ signoff/core.toml passes DRC and LVS on the drawn core (352 devices and 13 ports
 signoff/driver.toml on the drawn level shifter (10 devices, 6 ports) and driver (164 devices, 11
 ports). The five planted faults are caught: two in the core's schematic and layout script (LVS), a
 bit-1 NMOS unit typed ten times too wide in the driver's schematic (LVS), an off-by-one encoder
-compare (logic bench) and an enable slip in the driver's layout script (row model_edge_rate). At
-tt the whole circuit counts 12 shares on the NMOS side and 13 on the PMOS side, latches Ncode 2 and
+compare (logic bench) and an enable slip in the driver's layout script (row model_edge_rate). At tt
+the whole circuit counts 12 shares on the NMOS side and 13 on the PMOS side, latches Ncode 2 and
 Pcode 3, READY rises 0.70 us after PD falls, and the edges are 1.549 V/ns rising and 1.340 V/ns
 falling (`make typical`). The slowest edge, 1.182 V/ns at fs, 105 C, 3.6 V, stays outside the
-stretch window: the encoder fit maximises the worst margin within the order bench's constraints,
-and this condition (NMOS count 11, code 1) sets it, so no table that keeps the process order
-does better (doc/detector.rst). Outside
-CI, the top bench at the ends of VREF (0.54 and 0.56 V) and CLK (16 and 24 MHz) meets every row at
-the conditions of least margin (doc/datasheet.rst). Every row of the specification is built and
-every binding row is met. signoff/pending holds two items of this step: the NMOS output unit's
-contacts against the code-0 peak current (doc/layout.rst) and the power-down current after a full
-wake-up (doc/failures.rst). @@CITIME@@
+stretch window: the encoder fit maximises the worst margin within the order bench's constraints, and
+this condition (NMOS count 11, code 1) sets it, so no table that keeps the process order does better
+(doc/detector.rst). Outside CI, the top bench at the ends of VREF (0.54 and 0.56 V) and CLK (16 and
+24 MHz) meets every row at the conditions of least margin (doc/datasheet.rst). Every row of the
+specification is built and every binding row is met. signoff/pending holds three items of this step:
+the NMOS output unit's contacts against the code-0 peak current (doc/layout.rst), the power-down
+current after a full wake-up (doc/failures.rst), and the CI time, 2425 s in that clean clone against
+the 30-minute target (doc/cpu_time.rst).
 
 ## Use
 
