@@ -263,10 +263,10 @@ abutted on the east side keeps TGO.b and NW.b1, but no array of the cell has bee
 Checks and extraction
 ~~~~~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/driver.toml`` reports no DRC error in the kit's KLayout deck and an LVS
-match of 10 devices and 6 ports. Density and antenna rules are not run. Extraction is capacitance
-only and adds 13.9 fF of
-wiring (espel_ls.wiring_fF), distributed as below (total on the net, from ``signoff extract``).
+``signoff run signoff/driver.toml`` reports no DRC error in the kit's KLayout deck and an LVS match
+of 10 devices and 6 ports. Density and antenna rules are not run. Extraction is capacitance only and
+adds 13.9 fF of wiring (espel_ls.wiring_fF), distributed as below (total on the net, from ``signoff
+extract``).
 
 .. list-table::
    :header-rows: 1
@@ -643,7 +643,8 @@ Edge rates, extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make sweep-driver`` (sweeps/driver_sweep.tcl) runs the driver bench at every code and at 45
-conditions (five processes, -40, 27 and 105 C, VDDIO 3.0, 3.3 and 3.6 V), with Ncode = Pcode.
+conditions (five processes, -40, 27 and 105 C, VDDIO 3.0, 3.3 and 3.6 V), with Ncode = Pcode, on
+the layout scripts of commit bc07f8c.
 doc/driver_sweep_schematic.csv holds the sweep of the schematic level shifter and driver with
 their estimated wire loads, and doc/driver_sweep.csv the sweep of both cells extracted from the
 layout (``-netlist extracted``). The table gives each code's range over the 45 conditions in
@@ -719,10 +720,10 @@ PMOS table stayed as it was. The fit's worst margin to 1.0 and 2.0 V/ns over the
 doc/core_counts.csv is 19.0 percent on the NMOS side and 17.0 percent on the PMOS side.
 
 Row driver_span of signoff/driver.toml runs the span bench (benches/driver_span.sp), which drives
-code 0 and code 7 through the extracted level shifters and driver, at every corner and at both
-ends of temperature and VDDIO. Its least margin is 0.411 V/ns, at ss, 105 C, 3.0 V, where the
-slower edge at code 7 sets it (the schematic's was 0.748 V/ns at tt, 105 C, 3.0 V, from a run of
-the schematic at tt only).
+code 0 and code 7 through the extracted level shifters and driver, at every corner and at both ends
+of temperature and VDDIO. In the clean-clone CI run of commit 80096de its least margin is 0.411
+V/ns, at ss, 105 C, 3.0 V, where the slower edge at code 7 sets it (the schematic's was 0.748 V/ns
+at tt, 105 C, 3.0 V, from a run of the schematic at tt only).
 
 Checks
 ~~~~~~
