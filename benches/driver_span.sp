@@ -18,17 +18,27 @@ roe7 oe_s oe7 500
 rlow0 0 low 500
 rhigh7 vdd high 500
 
-* code 0: base units alone
+* code 0: base units alone, a level shifter on every code bit as in the macro
 xlsd0 dout0 d0 db0 vdd vddio 0 espel_ls
 xlsoe0 oe0 oeh0 oehb0 vdd vddio 0 espel_ls
-xlslow low codelow codelowb vdd vddio 0 espel_ls
-xdrv0 d0 oeh0 codelow codelow codelow codelow codelow codelow pad0 vddio 0 espel_drv
+xlsn00 low n00 n00b vdd vddio 0 espel_ls
+xlsn01 low n01 n01b vdd vddio 0 espel_ls
+xlsn02 low n02 n02b vdd vddio 0 espel_ls
+xlsp00 low p00 p00b vdd vddio 0 espel_ls
+xlsp01 low p01 p01b vdd vddio 0 espel_ls
+xlsp02 low p02 p02b vdd vddio 0 espel_ls
+xdrv0 d0 oeh0 n00 n01 n02 p00 p01 p02 pad0 vddio 0 espel_drv
 
 * code 7: every segment
 xlsd7 dout7 d7 db7 vdd vddio 0 espel_ls
 xlsoe7 oe7 oeh7 oehb7 vdd vddio 0 espel_ls
-xlshigh high codehigh codehighb vdd vddio 0 espel_ls
-xdrv7 d7 oeh7 codehigh codehigh codehigh codehigh codehigh codehigh pad7 vddio 0 espel_drv
+xlsn70 high n70 n70b vdd vddio 0 espel_ls
+xlsn71 high n71 n71b vdd vddio 0 espel_ls
+xlsn72 high n72 n72b vdd vddio 0 espel_ls
+xlsp70 high p70 p70b vdd vddio 0 espel_ls
+xlsp71 high p71 p71b vdd vddio 0 espel_ls
+xlsp72 high p72 p72b vdd vddio 0 espel_ls
+xdrv7 d7 oeh7 n70 n71 n72 p70 p71 p72 pad7 vddio 0 espel_drv
 
 * wiring between cells, as at the top level
 cwd0 d0 0 20f

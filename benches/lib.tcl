@@ -50,6 +50,19 @@ proc figure {log name} {
     return $value
 }
 
+# the last "name = number" line of a run log, as ngspice's print and the measures write it
+proc read_figure {text name} {
+    set matches [regexp -all -inline -line "^\\s*${name}\\s*=\\s*(\\S+)\\s*\$" $text]
+    if {[llength $matches] == 0} {
+        error "no $name in the run log"
+    }
+    set value [lindex $matches end]
+    if {![string is double -strict $value]} {
+        error "$name is not a number: $value"
+    }
+    return $value
+}
+
 # of the rising and falling rates, the one farthest from the window centre
 proc pick_edge {rise fall} {
     global centre

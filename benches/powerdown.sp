@@ -1,4 +1,4 @@
-espel power-down current: pd high, clk running, logic as its routed gates
+espel power-down current: pd high from power-up and after a full wake-up, clk running, logic as its routed gates
 .include $ROOT/build/flow/espel_ctrl.spice
 .include $ROOT/spice/espel.spice
 .param vref=0.55
@@ -7,7 +7,8 @@ vvddio vddio 0 pwl(0 0 0.2u {vddio})
 vvdd vdd 0 pwl(0 0 0.3u 0 0.4u {vdd})
 vrstb rstb_s 0 pwl(0 0 0.3u 0 0.4u {vdd} 0.5u {vdd} 0.5002u 0 0.6u 0 0.6002u {vdd})
 rrstb rstb_s rstb 200
-vpd pd_s 0 pwl(0 0 0.3u 0 0.4u {vdd})
+* pd high from power-up, low at 1.25 us for a full wake-up, high again at 2.45 us
+vpd pd_s 0 pwl(0 0 0.3u 0 0.4u {vdd} 1.25u {vdd} 1.2502u 0 2.45u 0 2.4502u {vdd})
 rpd pd_s pd 200
 vclk clk_s 0 pulse(0 {vdd} 0.45u 200p 200p 24.8n 50n)
 rclk clk_s clk 200
@@ -21,6 +22,10 @@ vrefp refp_s 0 {vref}
 rrefp refp_s vrefp 1k
 crefp vrefp 0 20p
 
+* gear: under trapezoidal integration the wake-up of the routed logic stopped with "timestep
+* too small" at ss, -40 C
+.option method=gear
+
 xdut dout pd rstb clk vrefn vrefp pad nc2 nc1 nc0 pc2 pc1 pc0 ready vdd vddio 0 espel
 
 vpadm pad padx 0
@@ -31,14 +36,21 @@ cready ready 0 5f
 
 .control
 set num_threads=1
-save i(vvdd) i(vvddio)
-* ten clock periods, from 0.4 us after the reset pulse
-tran 1n 1.5u
-meas tran ivdd avg i(vvdd) from=1.0u to=1.5u
-meas tran ivddio avg i(vvddio) from=1.0u to=1.5u
-let vdd_ua = -ivdd * 1e6
-let vddio_ua = -ivddio * 1e6
+save i(vvdd) i(vvddio) v(ready)
+tran 1n 3.1u
+
+* five clock periods in each state, from 0.4 us after the reset pulse and 0.4 us after pd rises
+meas tran ivdd_up avg i(vvdd) from=1.0u to=1.25u
+meas tran ivddio_up avg i(vvddio) from=1.0u to=1.25u
+meas tran t_ready when v(ready)=0.6 rise=1 td=1.25u
+meas tran ivdd_woken avg i(vvdd) from=2.85u to=3.1u
+meas tran ivddio_woken avg i(vvddio) from=2.85u to=3.1u
+let wake_us = (t_ready - 1.25u) * 1e6
+let up_ua = -(ivdd_up + ivddio_up) * 1e6
+let woken_ua = -(ivdd_woken + ivddio_woken) * 1e6
+let vdd_ua = -((up_ua ge woken_ua) * ivdd_up + (up_ua lt woken_ua) * ivdd_woken) * 1e6
+let vddio_ua = -((up_ua ge woken_ua) * ivddio_up + (up_ua lt woken_ua) * ivddio_woken) * 1e6
 let total_ua = vdd_ua + vddio_ua
-print vdd_ua vddio_ua total_ua
+print wake_us up_ua woken_ua vdd_ua vddio_ua total_ua
 .endc
 .end

@@ -41,7 +41,8 @@ cready ready 0 5f
 set num_threads=1
 save v(load) v(dout) v(ready) v(vddio)
 let tstop = tbits + 128 / bitrate
-tran 0.1n $&tstop
+* 0.25 ns is 27 points a bit at 150 Mb/s; 0.1 ns moved reached_pct by 0.01 points at ff for 60 % more cpu
+tran 0.25n $&tstop
 meas tran t_ready when v(ready)=0.6 rise=1
 let bitrate_hz = bitrate
 let tbits_s = tbits

@@ -1,19 +1,8 @@
 #!/usr/bin/env tclsh
 # prints reached_pct: the least share of the swing that the load reaches within any bit
 
+source [file join [file dirname [info script]] lib.tcl]
 source [file join [file dirname [info script]] prbs7.tcl]
-
-proc read_figure {text name} {
-    set matches [regexp -all -inline -line "^\\s*${name}\\s*=\\s*(\\S+)\\s*\$" $text]
-    if {[llength $matches] == 0} {
-        error "no $name in the run log"
-    }
-    set value [lindex $matches end]
-    if {![string is double -strict $value]} {
-        error "$name is not a number: $value"
-    }
-    return $value
-}
 
 # wrdata columns: time v(dout) time v(load)
 proc read_wave {path} {

@@ -151,3 +151,40 @@ The clean clone of commit 80096de, with the detection deck on gear, took 2425 s 
 259 s were the faults), with "112 passed, 0 failed" and SIGNOFF PASS on all three configurations.
 Its figures equal those of the run of 9e0f663 and add detection_current, 170.03 uA. CI stays over
 30 minutes with the extracted driver and stands on the pending list.
+
+KLU
+---
+
+Every bench of signoff/espel.toml now solves its matrix with KLU (``[spice] options``), where
+ngspice's default is its sparse solver. The figures below come from plain ngspice runs of the
+decks that ``signoff sim`` wrote, timed with /usr/bin/time while up to five other runs shared the
+machine, and from the wall time of ``signoff sim`` runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Sparse
+     - KLU
+   * - top at tt, 4.2 us deck
+     - 251 s (signoff sim)
+     - 204 s, the same figures to ten digits
+   * - top at tt, 4.9 us deck
+     - 260 s
+     - 227 s, the same figures to ten digits
+   * - powerdown at ss, -40 C, first 1.25 us, trapezoidal
+     - 237 s
+     - 51 s (4.03 against 4.25 nA on VDD)
+   * - prbs at ff, 150 Mb/s, 0.1 ns step limit
+     - 353 s (signoff sim)
+     - 308 s, reached_pct 99.95 in both
+
+The PRBS deck's step limit went from 0.1 to 0.25 ns. At ff, 150 Mb/s with KLU the run took 194 s
+and reached 99.94 percent, and with 0.5 ns 166 s and 99.93 percent. A 1 ns limit on the top deck
+took 187 s in place of 204 s but moved the rising edge at tt by 0.6 percent, so the top deck keeps
+0.5 ns.
+
+With KLU the powerdown deck measures after a full wake-up as well as from power-up. Under the
+sparse solver its run at ss, -40 C took 1479 s with gear (and stopped under trapezoidal
+integration, doc/failures.rst). With KLU and gear its five runs took 5 min 11 s of wall time side
+by side (signoff sim). The model bench at tt took 1 min 45 s of wall time.

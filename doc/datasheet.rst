@@ -676,12 +676,12 @@ Plots
 
 .. figure:: wake_tt.png
 
-   Whole circuit at tt (27 C, VDD 1.2 V, VDDIO 3.3 V), extracted core, schematic driver, logic as
-   RTL. The stimulus is that of the top testbench: PD falls at 0.6 us, rises at 1.05 us during
+   Whole circuit at tt (27 C, VDD 1.2 V, VDDIO 3.3 V), extracted core, level shifters and driver,
+   logic as RTL. The stimulus is that of the top testbench: PD falls at 0.6 us, rises at 1.05 us during
    counting and falls again at 1.2 us. The circles mark each side's first comparator decision in
    the full wake-up. Run: ``signoff sim build/plots/plots.toml wake --corner tt`` through
-   ``make plots``, with the design files of commit f906c1c, 153 s of wall time and 153 s of CPU
-   time.
+   ``make plots``, on the working tree of 24 December 2026 with the NMOS output units of three
+   contact columns, 110 s of wall time and 110 s of CPU time.
 
 In the full wake-up the stacks are enabled, Ca is held at VREF (0.55 V) until its share with Cd
 sets V0 (0.433 V), and both accumulators then rise by one share every half period. Each code is
@@ -693,13 +693,13 @@ return to VREF.
 .. figure:: prbs7_eye.png
 
    PRBS7 eye at the 10 pF node at tt and ss, 100 and 150 Mb/s, folded over two unit intervals.
-   Whole circuit, extracted core, schematic driver, logic as RTL. The dashed lines are 10 and 90
-   percent of VDDIO. Runs: ``signoff sim signoff/espel.toml prbs --corner tt --at
-   bitrate=100e6,150e6`` and the same at ss, through ``make plots``, with the design files of
-   commit 33dd62d.
+   Whole circuit, extracted core, level shifters and driver, logic as RTL. The dashed lines are 10
+   and 90 percent of VDDIO. Runs: ``signoff sim signoff/espel.toml prbs --corner tt --at
+   bitrate=100e6,150e6`` and the same at ss, through ``make plots``, on the same working tree as
+   the wake-up plot.
 
 The least share of swing reached within a bit was 100.00 percent at 100 Mb/s and 99.99 percent at
-150 Mb/s at tt, and 100.00 and 99.98 percent at ss. Each run took one core and one ngspice thread.
+150 Mb/s at tt, and 100.00 and 99.99 percent at ss. Each run took one core and one ngspice thread.
 
 .. list-table::
    :header-rows: 1
@@ -707,18 +707,12 @@ The least share of swing reached within a bit was 100.00 percent at 100 Mb/s and
    * - Eye run
      - Wall time
      - CPU time of the pair
-   * - tt, 100 Mb/s
-     - 6 min 41 s
-     - 766 s
-   * - tt, 150 Mb/s
-     - 6 min 17 s
-     -
-   * - ss, 100 Mb/s
-     - 7 min 26 s
-     - 850 s
-   * - ss, 150 Mb/s
-     - 6 min 47 s
-     -
+   * - tt, 100 and 150 Mb/s side by side
+     - 3 min 52 s
+     - 447 s
+   * - ss, 100 and 150 Mb/s side by side
+     - 4 min 3 s
+     - 462 s
 
 .. figure:: edge_grid.png
 
@@ -727,7 +721,8 @@ The least share of swing reached within a bit was 100.00 percent at 100 Mb/s and
    (dashed), from one ``make model-grid`` run (model, parameters interpolated from the committed
    transistor sweeps), recorded in doc/model_grid.csv and in the model note's section "Long
    records". With the detected codes all 2015 points lie inside 1.0 to 2.0 V/ns, and with the tt
-   codes held 152 lie outside.
+   codes held 142 lie outside. The driver rates are those of the extracted level shifter and
+   driver (doc/driver_sweep.csv).
 
 ``make plots`` (mk/plots.mk) draws wake_tt.png, prbs7_eye.png, core_counts.png and vth_shift.png
 with gnuplot from runs under build/plots, which are not committed. The whole-circuit and detector

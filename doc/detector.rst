@@ -145,20 +145,22 @@ keeps the pair apart. The fit on the extracted driver's rates gives:
    * - NMOS
      - ff 10 to 11, tt 12 to 13, ss 15 to 16, fs 11 to 12, sf 13 to 14
      - 12 (ff, tt), 14 to 15 (tt, ss), 13 (fs, sf)
-     - 9, 12, 13, 15, 20, 25, never
+     - 10, 12, 13, 15, 20, 25, never
      - 19.0 percent
    * - PMOS
      - ff 10 to 11, tt 12 to 13, ss 15 to 17, sf 11 to 12, fs 14 to 15
      - 12 (ff, tt), 14 to 15 (tt, ss), 13 to 14 (sf, fs)
      - 10, 12, 13, 15, 20, 21, never
-     - 17.0 percent
+     - 16.9 percent
 
 The predicted margin comes from the counts of doc/core_counts.csv and the rates of
 doc/driver_sweep.csv, not from a top bench run; the top bench figures are in the README. On the
 schematic driver's rates (doc/driver_sweep_schematic.csv) the same fit gave NMOS thresholds 10, 12,
 13, 15, 24, 25 (19.5 percent) and the PMOS table above (16.3 percent). The extracted driver is up to
-2.5 percent slower (doc/layout.rst), and against that earlier NMOS table only counts of 9 and of 20
-to 23 change code. Two further draws of ten
+2.5 percent slower (doc/layout.rst), and against that earlier NMOS table only counts of 20 to 23
+change code. Count 9 (ff and fs at -40 C, 3.6 V) is a tie between codes 0 and 1, whose falling
+edges lie as far below and above 1.41 V/ns in log rate, and the fit gave it code 1 on the first
+drawn units and code 0 on the present ones, whose edges differ by at most 0.11 percent. Two further draws of ten
 samples each (``tclsh sweeps/mismatch.tcl -seed 1 -benches order`` and ``-seed 2``, written to
 doc/order_counts_seed1.csv and doc/order_counts_seed2.csv), which the fit does not read, check the
 tables: doc/mismatch.rst gives all three draws.

@@ -232,15 +232,28 @@ contact, so Magic extracts 0.375 um. Run: signoff run on espel_drv alone (DRC, L
 NMOS output unit short of contacts for the code-0 peak
 ------------------------------------------------------
 
-At code 0 the four base units carry the whole 24 mA peak (12 pF at 2 V/ns), 6.0 mA each. An NMOS
-unit is two fingers of 3.1 um, and a 3.1 um drain holds nine contacts, 2.7 mA by the kit's
-electromigration rule (SG13G2 process specification, Maximum Current Densities). Cause: the unit
-is the schematic's device, and its finger width sets the contact count, so no wiring of the unit
-can carry 6 mA within the rule. The PAD bus, both supply bands and the PMOS units meet the peak,
-and the NMOS unit meets its share of the mean (0.83 mA) and of the RMS (2.25 mA) at 150 Mb/s and
-its share of the peak at code 7 (2.2 mA). Not fixed: the item stands on the pending list. A unit
-with a longer drain diffusion for a second contact column, or with more and shorter fingers in a
-wider slot, would change the output stage's schematic and every edge rate.
+At code 0 the four base units carry the whole 24 mA peak (12 pF at 2 V/ns), 6.0 mA each. The
+first drawn NMOS unit had one contact column on each 3.1 um source and drain, and its drain held
+nine contacts, 2.7 mA by the kit's electromigration rule (SG13G2 process specification, Maximum
+Current Densities), with its via1, via2, via3 and Metal4 strap short as well. Cause: a unit of
+6.2 um in two fingers has 3.1 um of drain edge whatever its finger count, and one contact column
+fills it. Fix: the generator's ccols parameter draws three contact columns on every source and
+drain, so the same device takes 27 drain contacts, three via1 across and wider Metal2, Metal3 and
+Metal4 above them (doc/layout.rst, PAD bus and supply sizing). The drain area grows from
+1.178 to 3.286 um2 per unit, and driver_span stays at 0.411 V/ns at ss, 105 C, 3.0 V. Runs:
+signoff run signoff/driver.toml before and after.
+
+Wide metal lines closer than rule Mn.e
+--------------------------------------
+
+The drawn driver passed signoff's DRC with the two halves of each PMOS unit's Metal4 strap 0.22 um
+apart over 3.8 um, the strap between the rows 0.21 um from the PMOS source strap, and the PMOS
+unit's Metal3 stripes 0.22 um apart over 4.1 um. The layout rules ask 0.24 um between lines where
+one is wider than 0.39 um and they run side by side for more than 1 um (Mn.e). Cause: the kit's
+deck as signoff runs it executes M3.e and M4.e and reported none of these 55 places. Fix: the
+strap halves and stripes keep 0.24 um apart, and tests/metal_space.py checks the rule on every
+drawn cell in the own tests, with a planted strap slip that it must catch. Runs: a KLayout
+spacing check of build/layout/espel_drv.gds, before and after.
 
 Planted width slip of an output unit not drawable
 -------------------------------------------------
@@ -258,15 +271,14 @@ Transistor-level wake-up in the powerdown deck at ss, -40 C
 ----------------------------------------------------------
 
 The powerdown bench was to measure after a full wake-up as well as from power-up, and give the
-larger. At ff, 105 C that deck ran 3.6 us in 4 min 55 s and gave 1.786 uA after the wake-up against
-1.760 uA from power-up (extracted core, schematic driver). At ss, -40 C the routed logic in
-transistors ran 0.59 us into the wake-up in 16 CPU-minutes and stopped there with "timestep too
-small" at node rstb, the RESETB net that drives every flip-flop's reset through the bench's 200
-ohm. With method=gear the run had not finished after 24 CPU-minutes, while the machine was shared
-with a CI run. Cause: likely the trapezoidal ringing of the detection deck's entry below, but the
-cost at ss under gear was not resolved. Not fixed: the signed-off deck measures from power-up only,
-and the item stands on the pending list. The top bench, whose logic runs as RTL, wakes up at ss,
--40 C in a few minutes, and the detection bench runs the same wake-up in transistors at tt only.
+larger. At ss, -40 C the routed logic in transistors ran 0.59 us into the wake-up in 16
+CPU-minutes and stopped there with "timestep too small" at node rstb, the RESETB net that drives
+every flip-flop's reset through the bench's 200 ohm. With method=gear the run finished after
+24.6 CPU-minutes. Cause: the default sparse matrix solver. On the first 1.25 us of the same deck
+at ss, -40 C, KLU took 51 to 55 s of CPU against 237 s, with trapezoidal integration or gear.
+Fix: signoff/espel.toml runs every bench with KLU, and the powerdown deck integrates with gear.
+Its five runs then took 5 min 11 s of wall time side by side. Runs: signoff sim powerdown at
+every corner, and plain ngspice on the deck that signoff wrote, timed with /usr/bin/time.
 
 Detection deck stopped with the extracted driver
 ------------------------------------------------

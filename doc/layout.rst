@@ -370,14 +370,25 @@ Every port is labelled on metal in the top cell, in the schematic's order.
 Output units
 ~~~~~~~~~~~~
 
-Every contact column of a unit has a strip of via1 under a Metal2 column 0.4 um wide. Metal3
-stripes over the diffusion alternate between drain and source. A PMOS unit has four stripes of
-0.785 um with a drain stripe nearest the bus, and an NMOS unit has source, drain and source
-stripes of 0.71, 1.54 and 0.71 um. Inside a stripe of its own net a column widens to 0.62 um,
-which takes two via2 across. A Metal4 drain
-strap covers the west half of the unit and a Metal4 source strap the east half. Between the rows
-the drain strap spans the unit's whole 4.1 um and lands on the PAD bus through via4, and each
-source strap lands through via4 on the supply band directly over its own devices.
+A PMOS unit has one contact column on each source and drain, with a strip of via1 under a Metal2
+column 0.4 um wide. Four Metal3 stripes of 0.77 um over its diffusion alternate between drain
+and source, with a drain stripe nearest the bus. Inside a stripe of its own net a column widens to
+0.62 um, which takes two via2 across. A Metal4 drain strap covers the west half of the unit and a
+Metal4 source strap the east half, 0.24 um apart. Lines wider than 0.39 um keep 0.24 um apart on
+every metal where they run side by side for more than 1 um (rule Mn.e).
+
+An NMOS unit is drawn with three contact columns on each source and drain (the generator's ccols
+parameter). The device keeps the schematic's W, L and ng, and its diffusion is 4.0 um wide, with
+a shared drain of 1.06 um and outer sources of 1.02 um. spice/espel_out.spice carries the drawn
+junctions (as = 6.324p, ad = 3.286p, ps = 16.48u, pd = 8.32u). Each column has three via1 across
+under a Metal2 column, which is 1.4 um wide at the drain and 1.1 um at the sources. Two Metal3
+stripes span the unit's 4.1 um. The drain stripe (2.635 um) lies on the north side, nearest the
+bus, and the source stripe (1.825 um) 0.24 um south of it, under the VSS band. The via2 rows keep
+the pitch and phase of the via1 rows (0.41 um). Each stripe has a Metal4 strap of its own size
+over it, so the drain strap does not have to pass the source stripe on its way to the bus.
+
+Between the rows the drain strap spans the unit's whole 4.1 um and lands on the PAD bus through
+via4, and each source strap lands through via4 on the supply band directly over its own devices.
 
 The gates of a segment's PMOS units are joined on a Metal3 PG line between the two rings of the
 PMOS row (y = 9.1 um), and those of its NMOS units on an NG line between the two rings of the NMOS
@@ -390,8 +401,8 @@ Guard rings and wells
 Each output row is in a double ring of the kit's hv taps. The PMOS row's well holds an n+ ring at
 VDDIO at least 0.64 um outside the diffusions, and a p+ ring at VSS lies 0.68 um outside that
 well. The
-NMOS row has a p+ ring at VSS next to its devices and an n+ ring at VDDIO in an annular n-well
-0.68 um outside it. Both double rings stand between the PMOS and the NMOS row, and each row's own
+NMOS row has a p+ ring at VSS 0.65 um outside the diffusions of its end units and an n+ ring at
+VDDIO in an annular n-well 0.68 um outside it. Both double rings stand between the PMOS and the NMOS row, and each row's own
 pair stands between it and the pre-driver. The inner rings are tied to every unit's source strap
 through a stack. The outer rings are also rails of the pre-driver: the north side of the p+ ring
 is the PG row's VSS rail, and the south side of the n+ ring is the NG row's VDDIO rail, whose well
@@ -500,16 +511,16 @@ of the mean is 0.83 mA and of the RMS 2.25 mA.
      - 6.4 mA
      - 6.0 mA
    * - PMOS unit drain, Metal3 stripe
-     - 0.785 um
-     - 1.57 mA
+     - 0.77 um
+     - 1.54 mA
      - 1.5 mA (half of its stripe)
    * - PMOS unit drain, via3
-     - 20
-     - 8.0 mA
+     - 16
+     - 6.4 mA
      - 6.0 mA
    * - PMOS unit drain, Metal4 strap over the unit
-     - 1.94 um
-     - 3.9 mA
+     - 1.93 um
+     - 3.86 mA
      - 3.0 mA (the upper stripe)
    * - Unit drain, Metal4 strap between the rows
      - 4.1 um
@@ -532,65 +543,85 @@ of the mean is 0.83 mA and of the RMS 2.25 mA.
      - 9.6 mA (3.2 mA)
      - 6.0 mA (3.0 mA)
    * - PMOS unit source, via3
-     - 20
-     - 8.0 mA
+     - 16
+     - 6.4 mA
      - 6.0 mA
    * - PMOS unit source, via4 to the VDDIO band
      - 24
      - 9.6 mA
      - 6.0 mA
    * - NMOS unit drain, contacts
-     - 9
-     - 2.7 mA
+     - 27
+     - 8.1 mA
      - 6.0 mA
+   * - NMOS unit drain, Metal1 column
+     - 1.12 um
+     - 1.12 mA
+     - 0.67 mA (a ninth of its column)
    * - NMOS unit drain, via1
-     - 7
-     - 2.8 mA
+     - 21
+     - 8.4 mA
      - 6.0 mA
+   * - NMOS unit drain, Metal2 column
+     - 1.4 um
+     - 2.8 mA
+     - 2.57 mA (three of its seven via1 rows)
    * - NMOS unit drain, via2
-     - 8
-     - 3.2 mA
+     - 18
+     - 7.2 mA
      - 6.0 mA
    * - NMOS unit drain, Metal3 stripe
-     - 1.54 um
-     - 3.1 mA
+     - 2.635 um
+     - 5.27 mA
      - 3.0 mA (half of its stripe)
    * - NMOS unit drain, via3
-     - 12
-     - 4.8 mA
+     - 40
+     - 16.0 mA
      - 6.0 mA
    * - NMOS unit drain, Metal4 strap over the unit
-     - 1.94 um
-     - 3.9 mA
+     - 4.1 um
+     - 8.2 mA
      - 6.0 mA
    * - NMOS unit source, contacts
-     - 18 (9 in each column)
-     - 5.4 mA (2.7 mA)
+     - 54 (27 in each column)
+     - 16.2 mA (8.1 mA)
      - 6.0 mA (3.0 mA)
+   * - NMOS unit source, Metal1 column
+     - 1.12 um
+     - 1.12 mA
+     - 0.33 mA (a ninth of its column)
    * - NMOS unit source, via1
-     - 14 (7 in each column)
-     - 5.6 mA (2.8 mA)
+     - 42 (21 in each column)
+     - 16.8 mA (8.4 mA)
      - 6.0 mA (3.0 mA)
+   * - NMOS unit source, Metal2 column
+     - 1.1 um
+     - 2.2 mA
+     - 2.14 mA (five of its seven via1 rows)
    * - NMOS unit source, via2
-     - 16
-     - 6.4 mA
-     - 6.0 mA
+     - 18 (9 in each column)
+     - 7.2 mA (3.6 mA)
+     - 6.0 mA (3.0 mA)
+   * - NMOS unit source, Metal3 stripe
+     - 1.825 um
+     - 3.65 mA
+     - 3.0 mA (one column)
    * - NMOS unit source, via3
-     - 20
-     - 8.0 mA
+     - 30
+     - 12.0 mA
      - 6.0 mA
    * - NMOS unit source, via4 to the VSS band
-     - 20
-     - 8.0 mA
+     - 32
+     - 12.8 mA
      - 6.0 mA
 
-The bus, the bands and the PMOS units meet the peak on every path. The NMOS unit falls short of
-its code-0 share of the peak at its contacts, via1, via2, via3 and its strap over the unit, the
-least being its drain contacts at 2.7 mA. Each of its 3.1 um fingers holds 9 contacts, and the
-device is the schematic's, so no wiring of this unit can carry 6 mA within the rule. Every NMOS
-path still carries the code-7 share of the peak (2.2 mA) and the code-0 shares of the mean
-(0.83 mA) and of the RMS (2.25 mA). Note that the rule is an electromigration limit for a
-steady current.
+The bus, the bands and every unit meet the peak on every path. The column figures take a
+column's current as shared equally among its contacts and among its via1 rows. A drain column's
+Metal2 then carries the current of the three via1 rows below the drain stripe, and a source
+column's Metal2 that of the five rows above the source stripe. The source column's Metal2, at
+2.14 mA against 2.2 mA, has the least margin in the unit. A column's Metal1 carries no more than a
+ninth of the column's current, where its nine contact rows and seven via1 rows fall out of step.
+Note that the rule is an electromigration limit for a steady current.
 
 The pre-driver's rails are 0.5 um of Metal1 (0.5 mA). Each rail reaches its supply through an
 0.8 um Metal4 tie at every unit (1.6 mA), whose stack has 3 via1 and 4 of each via above
@@ -601,8 +632,8 @@ flow in them, and they are not sized against it.
 Extraction
 ~~~~~~~~~~
 
-Extraction is capacitance only. Magic's extraction adds 640 fF of wiring (espel_drv.wiring_fF =
-639.78). Of it, the nodes below take the figures given (total wiring capacitance of the net, from
+Extraction is capacitance only. Magic's extraction adds 622 fF of wiring (espel_drv.wiring_fF =
+622.33). Of it, the nodes below take the figures given (total wiring capacitance of the net, from
 ``signoff extract`` of the cell).
 
 .. list-table::
@@ -612,8 +643,8 @@ Extraction is capacitance only. Magic's extraction adds 640 fF of wiring (espel_
      - Wiring (fF)
      - Largest part
    * - PAD
-     - 226.0
-     - 120.0 to VDDIO, 84.5 to VSS
+     - 204.9
+     - 115.8 to VDDIO, 65.5 to VSS
    * - PGB
      - 18.6
      - 10.8 to VDDIO
@@ -627,24 +658,24 @@ Extraction is capacitance only. Magic's extraction adds 640 fF of wiring (espel_
      - 17.5
      - 10.7 to VDDIO
    * - NGB
-     - 11.8
-     - 6.7 to VSS
+     - 13.6
+     - 8.1 to VSS
    * - NG0
-     - 6.1
-     - 2.3 to VSS
+     - 6.5
+     - 2.6 to VSS
    * - NG1
-     - 7.1
-     - 3.8 to VSS
+     - 8.1
+     - 4.5 to VSS
    * - NG2
-     - 11.2
-     - 6.9 to VSS
+     - 13.1
+     - 8.3 to VSS
 
 Edge rates, extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make sweep-driver`` (sweeps/driver_sweep.tcl) runs the driver bench at every code and at 45
 conditions (five processes, -40, 27 and 105 C, VDDIO 3.0, 3.3 and 3.6 V), with Ncode = Pcode, on
-the layout scripts of commit bc07f8c.
+the layout scripts with the NMOS units of three contact columns.
 doc/driver_sweep_schematic.csv holds the sweep of the schematic level shifter and driver with
 their estimated wire loads, and doc/driver_sweep.csv the sweep of both cells extracted from the
 layout (``-netlist extracted``). The table gives each code's range over the 45 conditions in
@@ -661,25 +692,25 @@ V/ns and the mean change of the two edges.
      - Mean change
    * - 0
      - 0.570 to 1.458
-     - 0.569 to 1.456
+     - 0.569 to 1.457
      - 0.620 to 1.313
-     - 0.618 to 1.309
-     - -0.3 percent
+     - 0.618 to 1.310
+     - -0.2 percent
    * - 1
      - 0.705 to 1.779
-     - 0.702 to 1.775
+     - 0.702 to 1.776
      - 0.768 to 1.618
-     - 0.765 to 1.613
+     - 0.765 to 1.614
      - -0.3 percent
    * - 2
      - 0.836 to 2.082
-     - 0.835 to 2.080
+     - 0.835 to 2.081
      - 0.913 to 1.913
-     - 0.911 to 1.907
+     - 0.911 to 1.908
      - -0.2 percent
    * - 3
      - 0.965 to 2.367
-     - 0.954 to 2.352
+     - 0.954 to 2.353
      - 1.055 to 2.195
      - 1.046 to 2.187
      - -0.7 percent
@@ -687,37 +718,41 @@ V/ns and the mean change of the two edges.
      - 1.090 to 2.637
      - 1.089 to 2.637
      - 1.193 to 2.466
-     - 1.191 to 2.461
+     - 1.191 to 2.462
      - -0.1 percent
    * - 5
      - 1.212 to 2.888
-     - 1.183 to 2.844
+     - 1.183 to 2.845
      - 1.327 to 2.724
-     - 1.301 to 2.700
+     - 1.300 to 2.701
      - -1.6 percent
    * - 6
      - 1.331 to 3.122
-     - 1.330 to 3.126
+     - 1.331 to 3.129
      - 1.459 to 2.971
-     - 1.457 to 2.966
-     - -0.1 percent
+     - 1.457 to 2.965
+     - 0.0 percent
    * - 7
      - 1.447 to 3.343
-     - 1.411 to 3.294
+     - 1.411 to 3.292
      - 1.585 to 3.204
-     - 1.551 to 3.171
+     - 1.550 to 3.171
      - -1.7 percent
 
 Extraction slows every edge by at most 2.5 percent. Codes 5 and 7 lose the most (1.6 and 1.7 percent
 on average) and code 3 0.7 percent, all three with the bit-0 unit, against at most 0.3 percent for
-the others. The bit-0 leg is a quarter of the base leg and drives 8.5 fF of wiring on PG0 and 6.1 fF
+the others. The bit-0 leg is a quarter of the base leg and drives 8.5 fF of wiring on PG0 and 6.5 fF
 on NG0 beside its unit, the largest wiring load for its size of the four legs, which is the likely
-cause, although no run has separated it. The 226 fF that the PAD bus adds is 2 percent of the load.
+cause, although no run has separated it. The 205 fF that the PAD bus adds is under 2 percent of the load. The NMOS units' three contact
+columns moved no edge by more than 0.11 percent against the sweep of the first drawn units.
 
-The encoder tables were refitted on the extracted rates (``tclsh sweeps/encoder_fit.tcl -write
-1``). The NMOS table moved from thresholds 10, 12, 13, 15, 24, 25 to 9, 12, 13, 15, 20, 25 and the
-PMOS table stayed as it was. The fit's worst margin to 1.0 and 2.0 V/ns over the conditions of
-doc/core_counts.csv is 19.0 percent on the NMOS side and 17.0 percent on the PMOS side.
+The encoder tables were refitted on the extracted rates of the first drawn units (``tclsh
+sweeps/encoder_fit.tcl -write 1``). The NMOS table moved from thresholds 10, 12, 13, 15, 24, 25 to
+9, 12, 13, 15, 20, 25 and the PMOS table stayed as it was. The fit's worst margin to 1.0 and 2.0
+V/ns over the conditions of doc/core_counts.csv was 19.0 percent on the NMOS side and 17.0 percent
+on the PMOS side. On the present sweep the fit gives the same worst margins (19.0 and 16.9
+percent) and differs only in the tie-break of the lowest NMOS threshold, and the NMOS table was
+written again as 10, 12, 13, 15, 20, 25 (doc/detector.rst).
 
 Row driver_span of signoff/driver.toml runs the span bench (benches/driver_span.sp), which drives
 code 0 and code 7 through the extracted level shifters and driver, at every corner and at both ends

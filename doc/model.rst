@@ -251,9 +251,8 @@ process's own VDD.
      - doc/core_counts.csv, one wake-up of espel_core with the logic
      - extracted core
    * - rise_vns and fall_vns of each code, interpolated in their logarithm
-     - doc/driver_sweep_schematic.csv (then named doc/driver_sweep.csv), benches/driver.sp with
-       Ncode = Pcode = code
-     - schematic
+     - doc/driver_sweep.csv, benches/driver.sp with Ncode = Pcode = code
+     - extracted level shifter and driver
 
 The sweeps keep neither the level of each sampling capacitor nor the driver delays. One offset
 therefore serves both capacitors (Da = Db), chosen so that the recursion from V0 crosses the core
@@ -267,13 +266,12 @@ and 3.3 V (Ncode 2, Pcode 3), and is the interpolated driver rate of those codes
 The model's edges match the interpolated driver rate of their own code within 0.004 percent, so
 the two compare like with like.
 
-The figures below come from one ``make model-grid`` run on the working tree at commit b5947ce
-(23 December 2026, 15:31 UTC), in which the model, its testbench, the logic and the three sweeps
-were as committed. All 2015 model runs completed and none failed. The run took 139 s (412 s of CPU
-time) with three Icarus runs at once. Rates are 20 to 80 percent into the 10 pF node, in V/ns, and
-a point counts as outside when its rising or its falling edge lies outside 1.0 to 2.0 V/ns. At
-tt (27 C, 3.3 V), ss (-40 C, 3.0 V) and ff (105 C, 3.6 V) the grid gives the same counts, codes
-and rates as the model bench in the results above.
+The figures below come from one ``make model-grid`` run on the working tree of 24 December 2026,
+after the driver sweep on the NMOS output units of three contact columns, in which the model, its
+testbench and the logic were as at commit dd0d9c7. All 2015 model runs completed and none failed.
+The run took 152 s (443 s of CPU time) with three Icarus runs at once. Rates are 20 to 80 percent
+into the 10 pF node, in V/ns, and a point counts as outside when its rising or its falling edge
+lies outside 1.0 to 2.0 V/ns.
 
 .. list-table::
    :header-rows: 1
@@ -285,61 +283,61 @@ and rates as the model bench in the results above.
      - Points outside, of 403 (rising, falling)
    * - tt
      - detected
-     - 1.225 (falling, 65 C, 3.60 V)
-     - 1.622 (falling, 0 C, 3.00 V)
+     - 1.221 (falling, 65 C, 3.60 V)
+     - 1.618 (falling, 0 C, 3.00 V)
      - 0
    * - tt
      - held
-     - 1.012 (falling, 105 C, 3.00 V)
-     - 1.990 (rising, -40 C, 3.60 V)
+     - 1.010 (falling, 105 C, 3.00 V)
+     - 1.978 (rising, -40 C, 3.60 V)
      - 0
    * - ss
      - detected
-     - 1.171 (rising, 70 C, 3.60 V)
-     - 1.706 (falling, -40 C, 3.20 V)
+     - 1.169 (rising, 70 C, 3.60 V)
+     - 1.703 (falling, -40 C, 3.20 V)
      - 0
    * - ss
      - held
-     - 0.913 (falling, 105 C, 3.00 V)
-     - 1.570 (rising, -40 C, 3.60 V)
-     - 24 (8, 24)
+     - 0.911 (falling, 105 C, 3.00 V)
+     - 1.563 (rising, -40 C, 3.60 V)
+     - 25 (10, 25)
    * - ff
      - detected
-     - 1.212 (falling, 100 C, 3.50 V)
-     - 1.740 (rising, -30 C, 3.05 V)
+     - 1.208 (falling, 100 C, 3.50 V)
+     - 1.731 (rising, -30 C, 3.05 V)
      - 0
    * - ff
      - held
-     - 1.115 (falling, 105 C, 3.00 V)
-     - 2.367 (rising, -40 C, 3.60 V)
-     - 92 (92, 0)
+     - 1.112 (falling, 105 C, 3.00 V)
+     - 2.353 (rising, -40 C, 3.60 V)
+     - 84 (84, 0)
    * - sf
      - detected
-     - 1.223 (rising, 27 C, 3.25 V)
-     - 1.675 (falling, -35 C, 3.05 V)
+     - 1.220 (rising, 27 C, 3.25 V)
+     - 1.671 (falling, -35 C, 3.05 V)
      - 0
    * - sf
      - held
-     - 0.963 (falling, 105 C, 3.00 V)
-     - 2.189 (rising, -40 C, 3.60 V)
-     - 36 (30, 6)
+     - 0.960 (falling, 105 C, 3.00 V)
+     - 2.172 (rising, -40 C, 3.60 V)
+     - 33 (26, 7)
    * - fs
      - detected
-     - 1.153 (falling, 100 C, 3.50 V)
+     - 1.149 (falling, 100 C, 3.50 V)
      - 1.609 (rising, 40 C, 3.00 V)
      - 0
    * - fs
      - held
-     - 1.061 (falling, 105 C, 3.00 V)
-     - 1.815 (falling, -40 C, 3.60 V)
+     - 1.059 (falling, 105 C, 3.00 V)
+     - 1.810 (falling, -40 C, 3.60 V)
      - 0
 
 With the detected codes every one of the 2015 points lies within 1.0 to 2.0 V/ns, and the least
-margin is 0.153 V/ns at fs (falling, 100 C, 3.5 V). With the tt codes held, 152 points fall
-outside. The rising edge exceeds 2.0 V/ns at ff from 3.3 V at -40 C (from 3.6 V at 70 C) and at
-sf from 3.45 V at -40 C (from 3.6 V at 15 C). The falling edge drops below 1.0 V/ns at ss from
-60 C at 3.0 V (up to 3.15 V at 105 C), where the rising edge follows from 80 C, and at sf from
-90 C at 3.0 V (up to 3.05 V at 105 C).
+margin is 0.149 V/ns at fs (falling, 100 C, 3.5 V). With the tt codes held, 142 points fall
+outside. The rising edge exceeds 2.0 V/ns at ff from 3.3 V at -40 C (up to 60 C at 3.6 V) and at
+sf from 3.45 V at -40 C (up to 10 C at 3.6 V). The falling edge drops below 1.0 V/ns at ss from
+60 C at 3.0 V (up to 3.15 V at 105 C), where the rising edge follows from 75 C, and at sf from
+85 C at 3.0 V (up to 3.05 V at 105 C).
 
 The plot gives the rates against temperature at the two ends of VDDIO for each process, with the
 detected codes as solid lines and the tt codes held as dashed lines. The steps of the solid lines

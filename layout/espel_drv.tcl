@@ -12,7 +12,8 @@ set row_p 5.2
 set row_n -5.2
 set unit_pitch 4.4
 set strap_half 2.05
-set strap_gap 0.11
+# wide lines keep 0.24 um apart where they run side by side (rule Mn.e)
+set strap_gap 0.12
 
 # Metal5 of the bands; TopMetal1 is 0.32 um wider all round for TopVia1
 set band(PAD) {-1.7 1.7}
@@ -31,34 +32,23 @@ proc stripes {y0 spec} {
     set out {}
     foreach {net height} $spec {
         lappend out $net $y [+ $y $height]
-        set y [expr {$y + $height + 0.22}]
+        set y [expr {$y + $height + 0.24}]
     }
     return $out
 }
 
 # drain and source stripes alternate over the diffusion; a column's Metal2
 # widens to 0.62 um in its own stripes, for two via2 across
-proc unit {name type x0 y0} {
+proc p_unit {name x0 y0} {
     global strap_half strap_gap
-    if {$type eq "p"} {
-        device $name sg13_hv_pmos 16 0.4 4 $x0 $y0 top
-        set nets {S D S D S}
-        set half 1.85
-        set reach 1.9
-        set bands [stripes [- $y0 $reach] {D 0.785 S 0.785 D 0.785 S 0.785}]
-    } else {
-        device $name sg13_hv_nmos 6.2 0.45 2 $x0 $y0 bottom
-        set nets {S D S}
-        set half 1.4
-        set reach 1.7
-        set bands [stripes [- $y0 $reach] {S 0.71 D 1.54 S 0.71}]
-    }
+    device $name sg13_hv_pmos 16 0.4 4 $x0 $y0 top
+    set bands [stripes [- $y0 1.9] {D 0.77 S 0.77 D 0.77 S 0.77}]
     set i 0
-    foreach net $nets {
+    foreach net {S D S D S} {
         set at [contact $name $i]
         lassign $at x
-        strip $at $half
-        rect m2 [- $x 0.2] [- $y0 $reach] [+ $x 0.2] [+ $y0 $reach]
+        strip $at 1.85
+        rect m2 [- $x 0.2] [- $y0 1.9] [+ $x 0.2] [+ $y0 1.9]
         foreach {band low high} $bands {
             if {$band ne $net} continue
             rect m2 [- $x 0.31] $low [+ $x 0.31] $high
@@ -79,6 +69,45 @@ proc unit {name type x0 y0} {
         box values [+ $from 0.05] [+ $low 0.05] [- $to 0.05] [- $high 0.05]
         paint via3
     }
+}
+
+# every source and drain has three contact columns under three via1 across;
+# the drain stripe lies north, nearest the bus, and the source stripe south,
+# over the VSS band, so that each Metal4 strap spans the whole unit
+set n_drain {-0.435 2.2}
+# down onto the inner ring's stack, to carry a whole column's current
+set n_source {-2.5 -0.675}
+
+# the via2 rows keep the pitch and phase of the via1 rows (0.41 um from the
+# middle), so a drain column's Metal2 carries the current of at most three
+# via1 rows and a source column's of at most five
+proc n_unit {name x0 y0} {
+    global strap_half n_drain n_source
+    device $name sg13_hv_nmos 6.2 0.45 2 $x0 $y0 bottom 3
+    lassign [lmap offset [concat $n_source $n_drain] { + $y0 $offset }] \
+        source_low source_high drain_low drain_high
+    foreach i {0 1 2} net {S D S} {
+        set at [contact $name $i]
+        lassign $at x
+        strip $at 1.4 1.02
+        if {$net eq "D"} {
+            rect m2 [- $x 0.7] [- $y0 1.445] [+ $x 0.7] $drain_high
+            box values [- $x 0.51] [- $y0 0.1] [+ $x 0.51] [+ $y0 2.15]
+        } else {
+            rect m2 [- $x 0.55] [- $y0 2.1] [+ $x 0.55] [+ $y0 1.445]
+            box values [- $x 0.51] [- $y0 1.74] [+ $x 0.51] [- $y0 0.72]
+        }
+        paint via2
+    }
+    # the source via3 stop 0.29 um short of the via3 of the ring's stack, which
+    # would otherwise merge with them into one array
+    foreach {low high} [list $source_low $source_high $drain_low $drain_high] \
+        bottom [list [+ $source_low 0.4] [+ $drain_low 0.05]] {
+        rect m3 [- $x0 $strap_half] $low [+ $x0 $strap_half] $high
+        box values [- $x0 [- $strap_half 0.05]] $bottom [+ $x0 [- $strap_half 0.05]] [- $high 0.05]
+        paint via3
+    }
+    rect m4 [- $x0 $strap_half] $source_low [+ $x0 $strap_half] $source_high
 }
 
 proc ring {type x1 y1 x2 y2} {
@@ -322,7 +351,7 @@ proc enable_gate {first bit code} {
 
 proc draw {} {
     global row_p row_n unit_pitch strap_half strap_gap band gate_line_p gate_line_n \
-        rail_pg_vss rail_ng_vdd
+        rail_pg_vss rail_ng_vdd n_drain n_source
 
     # data and p enables at the top, oe and n enables at the bottom
     set control_top [columns [list \
@@ -377,12 +406,12 @@ proc draw {} {
     # output stage
 
     foreach {leg p n x0} $units {
-        unit $p p $x0 $row_p
-        unit $n n $x0 $row_n
-        rect m4 [- $x0 $strap_half] [- $row_n 1.7] [- $x0 $strap_gap] [+ $row_p 1.9]
-        rect m4 [- $x0 $strap_half] [+ $row_n 1.91] [+ $x0 $strap_half] [- $row_p 2.11]
-        rect m4 [+ $x0 $strap_gap] [- $row_p 1.9] [+ $x0 $strap_half] [+ $row_p 3.4]
-        rect m4 [+ $x0 $strap_gap] [- $row_n 3.0] [+ $x0 $strap_half] [+ $row_n 1.7]
+        p_unit $p $x0 $row_p
+        n_unit $n $x0 $row_n
+        rect m4 [- $x0 $strap_half] [- $row_p 2.11] [- $x0 $strap_gap] [+ $row_p 1.9]
+        rect m4 [- $x0 $strap_half] [+ $row_n [lindex $n_drain 0]] [+ $x0 $strap_half] [- $row_p 2.11]
+        rect m4 [+ $x0 $strap_gap] [- $row_p 1.87] [+ $x0 $strap_half] [+ $row_p 3.4]
+        rect m4 [+ $x0 $strap_gap] [- $row_n 3.0] [+ $x0 $strap_half] [+ $row_n [lindex $n_source 0]]
     }
 
     # pmos row: n+ ring in the device well, then a p+ ring
@@ -391,10 +420,10 @@ proc draw {} {
     ring p [- $west 4.1] [- $row_p 4.4] [+ $east 4.1] $rail_pg_vss
 
     # nmos row: p+ ring, then an n+ ring in a well of its own
-    ring p [- $west 2.3] [- $row_n 2.7] [+ $east 2.3] [+ $row_n 2.3]
-    set x1 [- $west 3.9]
+    ring p [- $west 2.8] [- $row_n 2.7] [+ $east 2.8] [+ $row_n 2.3]
+    set x1 [- $west 4.4]
     set y1 $rail_ng_vdd
-    set x2 [+ $east 3.9]
+    set x2 [+ $east 4.4]
     set y2 [+ $row_n 3.9]
     ring n $x1 $y1 $x2 $y2
     rect nwell [- $x1 0.77] [- $y2 0.77] [+ $x2 0.77] [+ $y2 0.77]
@@ -431,7 +460,8 @@ proc draw {} {
         paint via4
         box values $source_from [+ [lindex $band(VDDIO) 0] 0.05] $source_to [- [+ $row_p 1.9] 0.05]
         paint via4
-        box values $source_from [+ [- $row_n 1.7] 0.05] $source_to [- [lindex $band(VSS) 1] 0.05]
+        lassign [lmap offset $n_source { + $row_n $offset }] low high
+        box values [+ [- $x0 $strap_half] 0.05] [+ $low 0.05] $source_to [- $high 0.05]
         paint via4
     }
 
@@ -505,7 +535,7 @@ proc draw {} {
     foreach {from to} [list $rail_west [- $west 4.6] [+ $east 4.6] $edge_east] {
         rail_taps p $from $to $rail_pg_vss
     }
-    foreach {from to} [list $rail_west [- $west 4.4] [+ $east 4.4] $edge_east] {
+    foreach {from to} [list $rail_west [- $west 4.9] [+ $east 4.9] $edge_east] {
         rail_taps n $from $to $rail_ng_vdd
     }
     rect m1 $rail_west [- $rail_pg_vss 0.25] $edge_east [+ $rail_pg_vss 0.25]

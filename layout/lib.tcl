@@ -26,29 +26,31 @@ proc layout_end {} {
 
 # placement
 
-# the kit's contacts sit 0.19 um from the gate, so fingers repeat every l + 0.38
-proc pitch {l} { expr {$l + 0.38} }
+# the kit's contacts sit 0.19 um from the gate, so fingers repeat every l + 0.38,
+# and every extra contact column adds 0.34 um
+proc pitch {l {columns 1}} { expr {$l + 0.38 + ($columns - 1) * 0.34} }
 
 # one of the kit's MOS generators, diffusion centred on (x, y), gate contact on one side
-proc device {name type w l nf x y pad} {
+proc device {name type w l nf x y pad {columns 1}} {
     set gate [expr {$pad eq "top" ? {topc 1 botc 0} : {topc 0 botc 1}}]
+    if {$columns > 1} { lappend gate ccols $columns }
     box values 0 0 0 0
     magic::gencell sg13g2::$type $name w [expr {double($w) / $nf}] l $l nf $nf \
         conn_gates [expr {$nf > 1}] viasrc 0 viadrn 0 viagate 0 {*}$gate
     findlabel $name/[expr {$nf > 1 ? "D0" : "D"}]
     lassign [box values] first_x first_y
-    set centre_x [expr {$first_x + $nf * [pitch $l] / 2.0}]
+    set centre_x [expr {$first_x + $nf * [pitch $l $columns] / 2.0}]
     select cell $name
     lassign [box values] llx lly
     move to [expr {$llx + $x - $centre_x}] [expr {$lly + $y - $first_y}]
     select clear
-    set ::device($name) [list $x $y [expr {double($w) / $nf}] $l $nf $pad]
+    set ::device($name) [list $x $y [expr {double($w) / $nf}] $l $nf $pad $columns]
 }
 
 # diffusion contact i, counted from the left
 proc contact {name i} {
-    lassign $::device($name) x y w l nf
-    list [expr {$x + ($i - $nf / 2.0) * [pitch $l]}] $y
+    lassign $::device($name) x y w l nf pad columns
+    list [expr {$x + ($i - $nf / 2.0) * [pitch $l $columns]}] $y
 }
 
 # gate contact, w/2 + 0.22 from the centre, or a point dx along its bar
@@ -114,10 +116,11 @@ proc stack {at a b {shape square}} {
     }
 }
 
-# a column of via1 along a long diffusion contact
-proc strip {at half} {
+# a column of via1 along a long diffusion contact, one cut across unless it is wider
+proc strip {at half {width 0.2}} {
     lassign $at x y
-    box values [- $x 0.1] [- $y $half] [+ $x 0.1] [+ $y $half]
+    set w [/ $width 2.0]
+    box values [- $x $w] [- $y $half] [+ $x $w] [+ $y $half]
     units internal
     sg13g2::via1_draw horz
     units microns

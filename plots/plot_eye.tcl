@@ -69,7 +69,7 @@ proc main {png corners rerun} {
 proc draw_eyes {png panels rows} {
     global bitrates
     set script "set terminal pngcairo noenhanced size 800,[expr {60 + 260 * $rows}] font \",9\"\nset output \"$png\"\n"
-    set title "PRBS7 at the 10 pF node, whole circuit, extracted core, schematic driver"
+    set title "PRBS7 at the 10 pF node, whole circuit, extracted core, level shifters and driver"
     append script "set multiplot layout $rows,[llength $bitrates] title \"$title\"\n"
     append script {
 set xrange [-0.5:1.5]

@@ -63,7 +63,7 @@ proc draw_wake {png corner folder figures} {
         @PNG@ $png @CORNER@ $corner @SUMMARY@ $summary] {
 set terminal pngcairo noenhanced size 900,620 font ",9"
 set output "@PNG@"
-set multiplot layout 3,1 title "whole circuit at @CORNER@, extracted core, schematic driver\n@SUMMARY@"
+set multiplot layout 3,1 title "whole circuit at @CORNER@, extracted core, level shifters and driver\n@SUMMARY@"
 set xrange [0.5:2.0]
 set grid
 set lmargin 9

@@ -19,7 +19,7 @@ module espel_ctrl (
 
   // encoder thresholds in shares, lowest first, from sweeps/encoder_fit.tcl (generated, do not edit)
   // The code is the number of thresholds at or below the count, so each table stays monotone.
-  localparam logic [41:0] NCODE_STEPS = {6'd9, 6'd12, 6'd13, 6'd15, 6'd20, 6'd25, 6'd63};
+  localparam logic [41:0] NCODE_STEPS = {6'd10, 6'd12, 6'd13, 6'd15, 6'd20, 6'd25, 6'd63};
   localparam logic [41:0] PCODE_STEPS = {6'd10, 6'd12, 6'd13, 6'd15, 6'd20, 6'd21, 6'd63};
 
   localparam logic [4:0] LAST_STEP  = 5'd24;

@@ -387,5 +387,32 @@ foreach {label spef net} {garbled flow_wire_garbled.spef clk net_missing flow_wi
 }
 file delete -force $work_flow
 
+# spacing of wide metal, which signoff's drc does not flag; make all builds the layouts
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+proc metal_space {args} {
+    global python root
+    set code [catch {exec $python $root/tests/metal_space.py {*}$args 2>@1} output options]
+    if {!$code} { return [list 0 $output] }
+    set status [lindex [dict get $options -errorcode] end]
+    return [list [expr {[string is integer -strict $status] ? $status : 1}] $output]
+}
+foreach cell {espel_core espel_comp espel_ls espel_drv} {
+    lassign [metal_space $root/build/layout/$cell.gds] status output
+    check "wide metal spacing of $cell" {$status == 0 && [regexp -all {Metal\d: 0} $output] == 5}
+}
+set work_space [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] espel_space_[pid]]
+file delete -force $work_space
+file mkdir $work_space/layout
+file copy $root/layout/lib.tcl $root/layout/espel_drv.tcl $work_space/layout
+set patched [expr {![catch {exec patch -s -d $work_space -p1 -i $cases/strap_gap_slip.patch 2>@1}]}]
+catch {exec sh -c "cd '$work_space' && magic -dnull -noconsole -rcfile \
+    '$env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc' layout/espel_drv.tcl \
+    </dev/null >magic.log 2>&1"}
+lassign [metal_space $work_space/build/layout/espel_drv.gds] status output
+check "metal_space catches strap_gap_slip" {$patched && $status == 1 && [string match "*Metal4: 11\n*" $output]}
+lassign [metal_space $work_space/no_such.gds] status output
+check "metal_space refuses a missing file" {$status == 2}
+file delete -force $work_space
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -118,8 +118,8 @@ READY time after PD falls, and the rising and falling edge rates at the 10 pF no
 
     make typical
 
-Pass the tests (the project's own tests of its measurement scripts, then `signoff run` on every
-configuration in signoff/):
+Pass the tests (the project's own tests of its measurement scripts and of the spacing of wide metal
+in the four drawn cells, then `signoff run` on every configuration in signoff/):
 
     make test
 
