@@ -22,8 +22,12 @@ vrefp refp_s 0 {vref}
 rrefp refp_s vrefp 1k
 crefp vrefp 0 20p
 
-* gear: under trapezoidal integration the wake-up of the routed logic stopped with "timestep
-* too small" at ss, -40 C
+* 50 fF of pad and wiring on each input pin; with the 200 ohm alone the step stalled on the pd net
+* in the wake-up at ss, -40 C
+cpd pd 0 50f
+crstb rstb 0 50f
+cclk clk 0 50f
+cdout dout 0 50f
 .option method=gear
 
 xdut dout pd rstb clk vrefn vrefp pad nc2 nc1 nc0 pc2 pc1 pc0 ready vdd vddio 0 espel

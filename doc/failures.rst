@@ -280,6 +280,15 @@ Fix: signoff/espel.toml runs every bench with KLU, and the powerdown deck integr
 Its five runs then took 5 min 11 s of wall time side by side. Runs: signoff sim powerdown at
 every corner, and plain ngspice on the deck that signoff wrote, timed with /usr/bin/time.
 
+In the clean-clone CI of commit 8d6b71d, after the encoder table changed and the logic was routed
+again, the same deck stopped at ss, -40 C with "timestep too small" at node pd, 0.36 us into the
+wake-up, and row powerdown_current had no value there. gear with maxord=2 stopped at the same
+point. Cause: the PD net has only the 200 ohm of the bench and the gate capacitance of the routed
+logic (not separated further). Fix: each input pin of the deck carries 50 fF of pad and wiring.
+With them the run at ss gave 4.24 nA (gear) and 4.72 nA (trapezoidal), and trapezoidal
+integration without them 5.12 nA. Runs: plain ngspice on the CI's deck at ss, six variants side
+by side.
+
 Detection deck stopped with the extracted driver
 ------------------------------------------------
 
