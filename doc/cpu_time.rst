@@ -188,3 +188,16 @@ With KLU the powerdown deck measures after a full wake-up as well as from power-
 sparse solver its run at ss, -40 C took 1479 s with gear (and stopped under trapezoidal
 integration, doc/failures.rst). With KLU and gear its five runs took 5 min 11 s of wall time side
 by side (signoff sim). The model bench at tt took 1 min 45 s of wall time.
+
+The clean clone of commit 8d6b71d, with KLU, the 0.25 ns PRBS step and the powerdown deck's
+wake-up, took 1752 s of CI wall time, but its powerdown run at ss stopped in the wake-up
+(doc/failures.rst), so row powerdown_current failed there and that run ended early. The clean
+clone of commit 07649fd, which adds the input-pin capacitance to the powerdown deck, took 2003 s
+(75 s for signoff/core.toml, 45 s for signoff/driver.toml, 1797 s for signoff/espel.toml, of which
+258 s were the faults), with "118 passed, 0 failed" and SIGNOFF PASS on all three configurations.
+In that run the 21 top runs took 194 to 260 s each and ended 708 s into the espel.toml run, the ten
+PRBS runs 235 to 275 s each and ended at 1012 s, the five powerdown runs, now 3.1 us with a
+wake-up of the routed logic in transistors, 346 to 423 s each and ended at 1369 s, and the model
+bench ended at 1535 s. Against the run of 80096de the top and PRBS runs take about 30 and 50
+percent less, and the powerdown runs some 1100 s more CPU time in all. CI stays over 30 minutes
+and stands on the pending list.

@@ -337,10 +337,10 @@ VREFP, and the pad is high-impedance. The codes stay latched. A PD pulse during 
 it, and the next falling edge of PD starts the sequence again from the synchroniser (see the
 wake-up waveform under Plots).
 
-The power-down current in the table is taken with PD held high from power-up. After a full
-wake-up with PD raised again, the state in which a user leaves the macro, the same netlists drew
-1.786 uA at ff, 105 C against 1.760 uA from power-up (extracted core, schematic driver, one run
-outside CI). That state is not yet measured at every corner (doc/failures.rst).
+The power-down current in the table is the larger of two states, PD held high from power-up and
+PD raised again after a full wake-up, the state in which a user leaves the macro. In the CI run
+of commit 07649fd the state after a wake-up drew more at ff, 105 C (1.828 against 1.777 uA), tt,
+ss and sf, and the state from power-up at fs (0.247 against 0.244 uA).
 
 RESETB low clears the sequence and READY like PD and also sets both codes to 4. Because the codes
 are held through power-down, RESETB is the only way to give them a known value before the first
@@ -350,7 +350,7 @@ Electrical characteristics
 --------------------------
 
 Unless another run is named, every figure of this section comes from the clean-clone CI run of
-commit 80096de (CI wall time 2425 s, "112 passed, 0 failed"), in which ``signoff run`` on signoff/espel.toml, signoff/core.toml
+commit 07649fd (CI wall time 2003 s, "118 passed, 0 failed"), in which ``signoff run`` on signoff/espel.toml, signoff/core.toml
 and signoff/driver.toml each gave SIGNOFF PASS.
 
 The worst figure is the one nearest its limit over every corner and condition of the row, with the
@@ -414,15 +414,15 @@ driver's code span to their design. The sources are:
      - extracted
    * - edge_rate
      - 1.0 to 2.0 V/ns
-     - 1.182 V/ns (1.182 to 1.690)
+     - 1.185 V/ns (1.185 to 1.684)
      - fs, 105 C, VDDIO 3.6 V
-     - 0.182 V/ns (18.2 percent)
+     - 0.185 V/ns (18.5 percent)
      - extracted
    * - edge_rate_tight (stretch)
      - 1.2 to 1.8 V/ns
-     - 1.182 V/ns, 1 of 20 outside
+     - 1.185 V/ns, 1 of 20 outside
      - fs, 105 C, VDDIO 3.6 V
-     - missed by 0.018 V/ns
+     - missed by 0.015 V/ns
      - extracted
    * - ready_time
      - at most 2.0 us
@@ -450,15 +450,15 @@ driver's code span to their design. The sources are:
      - extracted
    * - prbs7_150 (stretch)
      - at least 90 percent
-     - 99.95 percent (99.95 to 99.99)
+     - 99.94 percent (99.94 to 99.99)
      - ff
-     - 9.95 points
+     - 9.94 points
      - extracted
    * - powerdown_current
      - at most 2 uA
-     - 1.798 uA (0.004 to 1.798)
-     - ff
-     - 0.202 uA (10.1 percent)
+     - 1.828 uA (0.004 to 1.828)
+     - ff, after a wake-up
+     - 0.172 uA (8.6 percent)
      - extracted, routed logic
    * - detection_current
      - at most 200 uA
@@ -486,9 +486,9 @@ driver's code span to their design. The sources are:
      - extracted comparator
    * - model_agreement
      - at most 10 percent
-     - 1.15 percent (0.194 to 1.15)
+     - 1.29 percent (0.198 to 1.29)
      - ss
-     - 8.85 points
+     - 8.71 points
      - model against extracted
    * - logic_bench (failures)
      - at most 0
@@ -504,15 +504,15 @@ driver's code span to their design. The sources are:
      - RTL
    * - flow_setup_slack
      - at least 0 ns
-     - 9.367 ns
+     - 9.331 ns
      - slow corner
-     - 9.367 ns
+     - 9.331 ns
      - routed logic
    * - flow_hold_slack
      - at least 0 ns
-     - 0.132 ns
+     - 0.130 ns
      - fast corner
-     - 0.132 ns
+     - 0.130 ns
      - routed logic
    * - flow_violations
      - at most 0
@@ -600,7 +600,8 @@ three edge-rate conditions of least margin (extracted core, schematic driver, de
 commit adccc09). Every sample stayed inside the window, and the worst was 1.175 V/ns at fs, 105 C,
 VDDIO 3.6 V, as the mismatch note gives in its section "Edge rate".
 
-Every row of the specification is built, every binding row is met, and the pending list is empty.
+Every row of the specification is built and every binding row is met. The pending list holds the
+CI time (2003 s against 30 minutes) and a layout rule that signoff's DRC does not flag.
 
 Count and its sensitivity
 -------------------------

@@ -100,8 +100,9 @@ run that covers the case in this release, or says that its step is not built yet
      - degrading
      - Each step times one top run with its new extraction before anything is trimmed, and decks
        are shortened where they idle.
-     - doc/cpu_time.rst (top run with the extracted driver at tt); CI prints its wall time, which
-       stays over 30 minutes with the extracted driver (on the pending list).
+     - doc/cpu_time.rst (top run with the extracted driver at tt); CI prints its wall time. With
+       KLU and a 0.25 ns PRBS step the clean-clone CI of commit 07649fd took 2003 s, still over
+       30 minutes (on the pending list).
    * - R18
      - A floating pad in the powerdown deck settles near 0.7 V, where a receiver that fails to cut
        off hardly conducts.
@@ -121,10 +122,10 @@ run that covers the case in this release, or says that its step is not built yet
      - degrading
      - The powerdown bench measures from power-up and again after a full wake-up with PD raised,
        and prints the larger.
-     - Not met. The deck with both states gave 1.786 uA at ff, 105 C against 1.760 uA from
-       power-up, but at ss, -40 C the wake-up of the routed logic in transistors did not finish
-       (doc/failures.rst), so row powerdown_current still takes the power-up state. On the pending
-       list.
+     - Row powerdown_current at every corner, in CI. In the clean-clone CI of commit 07649fd the
+       state after a wake-up gave 1.828 uA at ff against 1.777 uA from power-up. The deck runs with
+       KLU and gear and 50 fF on each input pin, without which the wake-up at ss, -40 C did not
+       finish (doc/failures.rst).
    * - R21
      - The datasheet gave no minimum or maximum for VREF or the CLK frequency.
      - degrading

@@ -755,9 +755,9 @@ percent) and differs only in the tie-break of the lowest NMOS threshold, and the
 written again as 10, 12, 13, 15, 20, 25 (doc/detector.rst).
 
 Row driver_span of signoff/driver.toml runs the span bench (benches/driver_span.sp), which drives
-code 0 and code 7 through the extracted level shifters and driver, at every corner and at both ends
-of temperature and VDDIO. In the clean-clone CI run of commit 80096de its least margin is 0.411
-V/ns, at ss, 105 C, 3.0 V, where the slower edge at code 7 sets it (the schematic's was 0.748 V/ns
+code 0 and code 7 through the extracted level shifters and driver, with a level shifter on every
+code bit as in the macro, at every corner and at both ends of temperature and VDDIO. In the
+clean-clone CI run of commit 07649fd its least margin is 0.411 V/ns, at ss, 105 C, 3.0 V, where the slower edge at code 7 sets it (the schematic's was 0.748 V/ns
 at tt, 105 C, 3.0 V, from a run of the schematic at tt only).
 
 Checks

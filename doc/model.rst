@@ -201,8 +201,8 @@ model's image (``make model``).
 The planted fault drv_bit2_enable_slip is a slip in layout/espel_drv.tcl that takes the bit-2 NG
 half's enable from the base leg's enable line, so the four bit-2 NMOS units switch at every Ncode.
 signoff run plants it as a [[fault]] of signoff/espel.toml, rebuilds the layout and simulates the
-patched extraction. In the clean-clone CI run of commit 80096de the model's edge reached
-2.131 V/ns at tt (Ncode 2 falls with ten units in place of six), and 2 of the 5 corners fell
+patched extraction. In the clean-clone CI run of commit 07649fd the model's edge reached
+2.13 V/ns at tt (Ncode 2 falls with ten units in place of six), and 2 of the 5 corners fell
 outside 1.0 to 2.0 V/ns, so row model_edge_rate fails. The
 schematic slip that it replaces (driver_leg_width_slip, one bit-1 NMOS unit typed 62u wide in
 spice/espel_out.spice) no longer reaches any simulation once the driver is drawn, and stands as an

@@ -49,7 +49,7 @@ a timed real-number model of the whole macro around the logic's own RTL (doc/mod
 ## Results
 
 The figures come from `signoff run` on signoff/core.toml, signoff/driver.toml and signoff/espel.toml
-in a clean clone of commit 80096de (CI wall time 2425 s, "112 passed, 0 failed", SIGNOFF PASS on all
+in a clean clone of commit 07649fd (CI wall time 2003 s, "118 passed, 0 failed", SIGNOFF PASS on all
 three). Every whole-circuit bench simulates the four analog cells (espel_core, espel_comp, espel_ls
 and espel_drv) extracted from their layout, with estimated loads on the wires between the cells
 ("extracted"). The powerdown and detection benches run the logic as its routed netlist in
@@ -61,14 +61,14 @@ every corner also run at -40 and 105 C and at VDDIO 3.0 and 3.6 V.
 |---|---|---|---|---|---|---|---|
 | function_typical (faults) | at most 0 | 0 | | tt | 0 | extracted | met |
 | function (faults) | at most 0 | 0 | | every corner | 0 | extracted | met |
-| edge_rate | 1.0 to 2.0 | 1.182 | V/ns | fs, 105 C, 3.6 V | 1.182 to 1.690 | extracted | met, 18.2 % margin |
-| edge_rate_tight (stretch) | 1.2 to 1.8 | 1.182 | V/ns | fs, 105 C, 3.6 V | 1.182 to 1.690 | extracted | missed, 1 of 20 outside |
+| edge_rate | 1.0 to 2.0 | 1.185 | V/ns | fs, 105 C, 3.6 V | 1.185 to 1.684 | extracted | met, 18.5 % margin |
+| edge_rate_tight (stretch) | 1.2 to 1.8 | 1.185 | V/ns | fs, 105 C, 3.6 V | 1.185 to 1.684 | extracted | missed, 1 of 20 outside |
 | ready_time | at most 2.0 | 1.001 | us | ss, 105 C, 3.0 V | 0.601 to 1.001 | extracted | met |
 | accumulator_low | at least 0.4 | 0.416 | V | ss, -40 C, 3.0 V | 0.416 to 0.432 | extracted | met |
 | accumulator_high | at most 0.9 | 0.614 | V | sf, 105 C, 3.6 V | 0.552 to 0.614 | extracted | met |
 | prbs7_100 | at least 90 | 100 | % | every corner | 100 | extracted | met |
-| prbs7_150 (stretch) | at least 90 | 99.95 | % | ff | 99.95 to 99.99 | extracted | met |
-| powerdown_current | at most 2 | 1.798 | uA | ff | 0.004 to 1.798 | extracted, routed logic | met, 202 nA margin |
+| prbs7_150 (stretch) | at least 90 | 99.94 | % | ff | 99.94 to 99.99 | extracted | met |
+| powerdown_current | at most 2 | 1.828 | uA | ff, after a wake-up | 0.004 to 1.828 | extracted, routed logic | met, 172 nA margin |
 | detection_current | at most 200 | 170.0 | uA | tt | | extracted, routed logic | met |
 | codes_ordered | at most 0 | 0 | | five processes at 27 C | | extracted core, schematic level shifter | met |
 | process_gap (own row) | at least 1 | 2.017 | shares | five processes at 27 C | | extracted core, schematic level shifter | met |
@@ -77,10 +77,10 @@ every corner also run at -40 and 105 C and at VDDIO 3.0 and 3.6 V.
 | comparator_offset | sigma at most 5 | 1.93 | mV | tt, 20 seeds | | extracted comparator | met |
 | logic_bench | at most 0 | 0 | | RTL inside the model | | RTL | met |
 | logic_reset | at most 0 | 0 | | RTL | | RTL | met |
-| model_agreement | at most 10 | 1.15 | % | ss | 0.194 to 1.15 | model against extracted | met |
+| model_agreement | at most 10 | 1.29 | % | ss | 0.198 to 1.29 | model against extracted | met |
 | model_edge_rate (own row) | 1.0 to 2.0 | 1.251 | V/ns | ff | 1.251 to 1.555 | model | met |
-| flow_setup_slack | at least 0 | 9.367 | ns | slow | | routed logic | met |
-| flow_hold_slack | at least 0 | 0.132 | ns | fast | | routed logic | met |
+| flow_setup_slack | at least 0 | 9.331 | ns | slow | | routed logic | met |
+| flow_hold_slack | at least 0 | 0.130 | ns | fast | | routed logic | met |
 | flow_violations | at most 0 | 0 | | | | routed logic | met |
 | driver_span (own row, driver) | at least 0 | 0.411 | V/ns | ss, 105 C, 3.0 V | 0.411 to 1.088 | extracted level shifters and driver | met |
 
@@ -90,16 +90,19 @@ ports). The five planted faults are caught: two in the core's schematic and layo
 bit-1 NMOS unit typed ten times too wide in the driver's schematic (LVS), an off-by-one encoder
 compare (logic bench) and an enable slip in the driver's layout script (row model_edge_rate). At tt
 the whole circuit counts 12 shares on the NMOS side and 13 on the PMOS side, latches Ncode 2 and
-Pcode 3, READY rises 0.70 us after PD falls, and the edges are 1.549 V/ns rising and 1.340 V/ns
-falling (`make typical`). The slowest edge, 1.182 V/ns at fs, 105 C, 3.6 V, stays outside the
-stretch window: the encoder fit maximises the worst margin within the order bench's constraints, and
-this condition (NMOS count 11, code 1) sets it, so no table that keeps the process order does better
-(doc/detector.rst). Outside CI, the top bench at the ends of VREF (0.54 and 0.56 V) and CLK (16 and
-24 MHz) meets every row at the conditions of least margin (doc/datasheet.rst). Every row of the
-specification is built and every binding row is met. signoff/pending holds three items of this step:
-the NMOS output unit's contacts against the code-0 peak current (doc/layout.rst), the power-down
-current after a full wake-up (doc/failures.rst), and the CI time, 2425 s in that clean clone against
-the 30-minute target (doc/cpu_time.rst).
+Pcode 3, READY rises 0.70 us after PD falls, and the edges are 1.514 V/ns rising and 1.351 V/ns
+falling (top bench at tt in the same CI run, the run that `make typical` repeats). The top bench
+reads its edges under a 0.5 ns step limit, and the same rising edge read 1.549 V/ns before the
+output units were redrawn, against 1.540 V/ns in the driver bench at code 3 (doc/driver_sweep.csv).
+The slowest edge, 1.185 V/ns at fs, 105 C, 3.6 V, stays outside the stretch window: the encoder fit
+maximises the worst margin within the order bench's constraints, and this condition (NMOS count
+11, code 1) sets it, so no table that keeps the process order does better (doc/detector.rst).
+Outside CI, the top bench at the ends of VREF (0.54 and 0.56 V) and CLK (16 and 24 MHz) meets every
+row at the conditions of least margin (doc/datasheet.rst). Every row of the specification is built
+and every binding row is met. signoff/pending holds two items of this step: the CI time, 2003 s in
+that clean clone against the 30-minute target (doc/cpu_time.rst), and a rule (Mn.e, spacing of
+wide metal) that signoff's DRC does not flag, which an own test checks in its place
+(doc/failures.rst).
 
 ## Use
 
