@@ -201,3 +201,20 @@ wake-up of the routed logic in transistors, 346 to 423 s each and ended at 1369 
 bench ended at 1535 s. Against the run of 80096de the top and PRBS runs take about 30 and 50
 percent less, and the powerdown runs some 1100 s more CPU time in all. CI stays over 30 minutes
 and stands on the pending list.
+
+A third attempt shortened the powerdown deck (PD low at 1.1 us and high again at 2.25 us, both
+windows 0.25 us after their event, 2.75 us in place of 3.1 us) and set the PRBS step limit to 0.5
+ns. The PRBS runs at fs reached 100 and 99.99 percent as before. The powerdown deck did not hold:
+with a 2 ns step limit four of its five runs stopped with "timestep too small" at node rstb in the
+power-up ramp or the wake-up, with 1 ns the run at ss, -40 C stopped at 1.86 us, and with 0.5 pF
+on PD and RESETB it ran through at ss in 330 s of CPU, no less than the longer deck
+(doc/failures.rst). The signed-off decks stay as in commit 07649fd.
+
+The wall time has a floor on this machine. In the run of 07649fd the espel.toml benches took
+11712 s of run time in all (top 4788 s, PRBS 2609 s, powerdown 1932 s, model 852 s, offset 798 s,
+startup 325 s, detection 301 s, order 105 s), at least 1464 s on 8 cores, and the faults add a
+258 s tail that reruns the model bench at every corner. With the 75 s of signoff/core.toml, the 45
+s of signoff/driver.toml and the 86 s of set-up and own tests, CI cannot end before about 1930 s
+with these benches, so 30 minutes is out of reach here without taking about 1000 s of CPU time
+out of the benches. A 1 ns step limit on the top deck would take out some 380 s but moves the
+edges it reads (0.6 percent at tt), and the 0.5 ns PRBS step some 390 s.

@@ -268,7 +268,7 @@ bit-2 NMOS units at every Ncode. The schematic width slip stays as an LVS fault 
 signoff/driver.toml. Runs: make layout and signoff extract on patched copies.
 
 Transistor-level wake-up in the powerdown deck at ss, -40 C
-----------------------------------------------------------
+-----------------------------------------------------------
 
 The powerdown bench was to measure after a full wake-up as well as from power-up, and give the
 larger. At ss, -40 C the routed logic in transistors ran 0.59 us into the wake-up in 16
@@ -288,6 +288,21 @@ logic (not separated further). Fix: each input pin of the deck carries 50 fF of 
 With them the run at ss gave 4.24 nA (gear) and 4.72 nA (trapezoidal), and trapezoidal
 integration without them 5.12 nA. Runs: plain ngspice on the CI's deck at ss, six variants side
 by side.
+
+Shortened powerdown deck stopped at ss, -40 C
+---------------------------------------------
+
+To save CI time the powerdown deck was shortened to 2.75 us (PD low at 1.1 us, high again at 2.25
+us, 0.15 us after the latest READY, both windows 0.25 us after their event). With a 2 ns step
+limit the runs at tt, ss, ff and sf stopped with "timestep too small" at node rstb, at tt and ss
+in the power-up ramp (0.35 us). With the deck's 1 ns limit the run at ss, -40 C stopped at 1.86 us
+in the wake-up, at node rstb again. On that deck at ss 2 pF on PD and RESETB stopped at node pd,
+trapezoidal integration at node pc2, and 0.5 pF ran through in 330 s of CPU, no faster than the
+signed-off deck. Cause: the wake-up of the routed logic in transistors at ss, -40 C is close to
+the integrator's limits whatever the deck, and each change of the time grid moves the point where
+it stalls (not separated further). Not applied: the signed-off deck is that of commit 07649fd,
+which ran at every corner in CI. Runs: signoff sim powerdown at every corner, and plain ngspice on
+its deck at ss, four variants side by side.
 
 Detection deck stopped with the extracted driver
 ------------------------------------------------

@@ -99,10 +99,10 @@ maximises the worst margin within the order bench's constraints, and this condit
 11, code 1) sets it, so no table that keeps the process order does better (doc/detector.rst).
 Outside CI, the top bench at the ends of VREF (0.54 and 0.56 V) and CLK (16 and 24 MHz) meets every
 row at the conditions of least margin (doc/datasheet.rst). Every row of the specification is built
-and every binding row is met. signoff/pending holds two items of this step: the CI time, 2003 s in
-that clean clone against the 30-minute target (doc/cpu_time.rst), and a rule (Mn.e, spacing of
-wide metal) that signoff's DRC does not flag, which an own test checks in its place
-(doc/failures.rst).
+and every binding row is met. signoff/pending holds two items of this step: the CI time, unmet
+at 2003 s in that clean clone against 30 minutes after three attempts, which the benches' run time
+on this machine puts out of reach (doc/cpu_time.rst), and a rule (Mn.e, spacing of wide metal)
+that signoff's DRC does not flag, which an own test checks in its place (doc/failures.rst).
 
 ## Use
 
