@@ -218,3 +218,8 @@ s of signoff/driver.toml and the 86 s of set-up and own tests, CI cannot end bef
 with these benches, so 30 minutes is out of reach here without taking about 1000 s of CPU time
 out of the benches. A 1 ns step limit on the top deck would take out some 380 s but moves the
 edges it reads (0.6 percent at tt), and the 0.5 ns PRBS step some 390 s.
+
+The clean clone of commit f873d00, with the same benches and decks as 07649fd and changes to
+documents and the pending list only, took 1931 s of CI wall time (63 s for signoff/core.toml, 42 s
+for signoff/driver.toml, 1733 s for signoff/espel.toml, of which 267 s were the faults), with the
+same figures, "118 passed, 0 failed" and SIGNOFF PASS on all three configurations.

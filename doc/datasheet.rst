@@ -601,7 +601,7 @@ commit adccc09). Every sample stayed inside the window, and the worst was 1.175 
 VDDIO 3.6 V, as the mismatch note gives in its section "Edge rate".
 
 Every row of the specification is built and every binding row is met. The pending list holds the
-CI time (2003 s against 30 minutes, unmet) and a layout rule that signoff's DRC does not flag.
+CI time (1931 s at best against 30 minutes, unmet) and a layout rule that signoff's DRC does not flag.
 
 Count and its sensitivity
 -------------------------

@@ -101,8 +101,8 @@ run that covers the case in this release, or says that its step is not built yet
      - Each step times one top run with its new extraction before anything is trimmed, and decks
        are shortened where they idle.
      - doc/cpu_time.rst (top run with the extracted driver at tt); CI prints its wall time. With
-       KLU and a 0.25 ns PRBS step the clean-clone CI of commit 07649fd took 2003 s. Unmet after
-       three attempts, out of reach with these benches on this machine (on the pending list).
+       KLU and a 0.25 ns PRBS step the clean-clone CI of commit 07649fd took 2003 s, and that of f873d00
+       1931 s. Unmet after three attempts, out of reach with these benches on this machine (on the pending list).
    * - R18
      - A floating pad in the powerdown deck settles near 0.7 V, where a receiver that fails to cut
        off hardly conducts.

@@ -767,3 +767,9 @@ Checks
 and an LVS match of 164 devices and 11 ports. Density and antenna rules are not run. A planted
 fault of signoff/driver.toml types one bit-1 NMOS unit of spice/espel_out.spice ten times too wide
 (driver_leg_width_slip), which only LVS can see once the driver is drawn, and LVS catches it.
+
+The kit's deck runs rules M1.e to M5.e (spacing of wide lines) but reported none of the 55 places
+where the first drawn driver broke Mn.e (doc/failures.rst). tests/metal_space.py checks M1.e and
+Mn.e on all four drawn cells in the project's own tests and finds none. It must find the 11
+places of a planted strap slip (tests/cases/strap_gap_slip.patch) on a patched copy of the layout
+script.

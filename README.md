@@ -50,7 +50,8 @@ a timed real-number model of the whole macro around the logic's own RTL (doc/mod
 
 The figures come from `signoff run` on signoff/core.toml, signoff/driver.toml and signoff/espel.toml
 in a clean clone of commit 07649fd (CI wall time 2003 s, "118 passed, 0 failed", SIGNOFF PASS on all
-three). Every whole-circuit bench simulates the four analog cells (espel_core, espel_comp, espel_ls
+three). A clean clone of commit f873d00, which changes only documents and the pending list, gave
+the same figures in 1931 s. Every whole-circuit bench simulates the four analog cells (espel_core, espel_comp, espel_ls
 and espel_drv) extracted from their layout, with estimated loads on the wires between the cells
 ("extracted"). The powerdown and detection benches run the logic as its routed netlist in
 transistors, the others as RTL. signoff's own table calls the whole-circuit figures "on the
@@ -100,7 +101,7 @@ maximises the worst margin within the order bench's constraints, and this condit
 Outside CI, the top bench at the ends of VREF (0.54 and 0.56 V) and CLK (16 and 24 MHz) meets every
 row at the conditions of least margin (doc/datasheet.rst). Every row of the specification is built
 and every binding row is met. signoff/pending holds two items of this step: the CI time, unmet
-at 2003 s in that clean clone against 30 minutes after three attempts, which the benches' run time
+at 1931 s at best against 30 minutes after three attempts, which the benches' run time
 on this machine puts out of reach (doc/cpu_time.rst), and a rule (Mn.e, spacing of wide metal)
 that signoff's DRC does not flag, which an own test checks in its place (doc/failures.rst).
 
