@@ -215,8 +215,9 @@ The wall time has a floor on this machine. In the run of 07649fd the espel.toml 
 startup 325 s, detection 301 s, order 105 s), at least 1464 s on 8 cores, and the faults add a
 258 s tail that reruns the model bench at every corner. With the 75 s of signoff/core.toml, the 45
 s of signoff/driver.toml and the 86 s of set-up and own tests, CI cannot end before about 1930 s
-with these benches, so 30 minutes is out of reach here without taking about 1000 s of CPU time
-out of the benches. A 1 ns step limit on the top deck would take out some 380 s but moves the
+with these benches. The same count for the run of f873d00 (11155 s of run time, 267 s of faults)
+gives about 1860 s. So 30 minutes is out of reach here without taking some 500 to 1000 s of CPU
+time out of the benches. A 1 ns step limit on the top deck would take out some 380 s but moves the
 edges it reads (0.6 percent at tt), and the 0.5 ns PRBS step some 390 s.
 
 The clean clone of commit f873d00, with the same benches and decks as 07649fd and changes to
