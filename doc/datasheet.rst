@@ -589,8 +589,9 @@ The fractional count solves the accumulator recursion for n at the comparator's 
      - 3
 
 At tt the whole circuit counts 12 shares on the NMOS side and 13 on the PMOS side, latches Ncode 2
-and Pcode 3, raises READY 0.701 us after PD falls and drives edges of 1.549 V/ns (rising) and
-1.340 V/ns (falling). Note that the NMOS accumulator at tt passes its threshold by under 1 mV after
+and Pcode 3, raises READY 0.701 us after PD falls and drives edges of 1.514 V/ns (rising) and
+1.351 V/ns (falling). The top testbench reads these edges under a 0.5 ns step limit, and the
+driver testbench gives 1.540 V/ns for the same rising edge (code 3, doc/driver_sweep.csv). Note that the NMOS accumulator at tt passes its threshold by under 1 mV after
 share 12, so a run with another time step or another history before the wake-up can count 13 and
 latch Ncode 3. The design failures note describes the case in its section "Whole circuit and core
 run apart on one count".

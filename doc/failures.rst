@@ -243,6 +243,17 @@ Metal4 above them (doc/layout.rst, PAD bus and supply sizing). The drain area gr
 1.178 to 3.286 um2 per unit, and driver_span stays at 0.411 V/ns at ss, 105 C, 3.0 V. Runs:
 signoff run signoff/driver.toml before and after.
 
+Encoder table off its fit after the output units were redrawn
+--------------------------------------------------------------
+
+After the driver sweep ran again on the NMOS units of three contact columns, the own test that
+compares rtl/espel_ctrl.sv with sweeps/encoder_fit.tcl failed: the fit gave NMOS thresholds 10,
+12, 13, 15, 20, 25 where the logic held 9, 12, 13, 15, 20, 25. Cause: count 9 (ff and fs at -40 C,
+3.6 V) is a tie between codes 0 and 1, whose falling edges lie as far below and above 1.41 V/ns in
+log rate, so a change of 0.1 percent in the rates turns the fit's tie-break. Both tables have the
+same worst margin (19.0 percent). Fix: ``tclsh sweeps/encoder_fit.tcl -write 1``, and the routed
+logic was built again from it. Runs: the own tests, then CI of commits 8d6b71d and 07649fd.
+
 Wide metal lines closer than rule Mn.e
 --------------------------------------
 

@@ -461,7 +461,8 @@ The pad carries 24 mA at its peak (12 pF at 2 V/ns), and 3.3 mA mean and 9 mA RM
 The peak is taken as the current of every path. The bus and the two bands carry the whole of it.
 A unit carries its share, which is largest at code 0, where the 4 base units drive alone and
 carry 6.0 mA each. At code 7 the 11 units share the peak, 2.2 mA each. At code 0 a unit's share
-of the mean is 0.83 mA and of the RMS 2.25 mA.
+of the mean is 0.83 mA and of the RMS 2.25 mA. The drawn widths and cut counts below are those of
+the layout scripts of commit 07649fd, counted on the GDS that ``make layout`` writes.
 
 .. list-table::
    :header-rows: 1

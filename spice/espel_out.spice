@@ -2,7 +2,7 @@
 
 * base
 xmpb1 PAD PGB VDDIO VDDIO sg13_hv_pmos w=16u l=0.4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  $ unit, 11 at ss, 105 C, 3.0 V and 4 at ff, -40 C, 3.6 V both land near 1.5 V/ns
-xmnb1 PAD NGB VSS VSS sg13_hv_nmos w=6.2u l=0.45u ng=2 as=6.324p ad=3.286p ps=16.48u pd=8.32u  $ unit, matches the p unit's edge at tt
+xmnb1 PAD NGB VSS VSS sg13_hv_nmos w=6.2u l=0.45u ng=2 as=6.324p ad=3.286p ps=16.48u pd=8.32u  $ unit, matches the p unit's edge at tt; junctions of three contact columns a side, for the 6 mA code-0 peak
 xmpb2 PAD PGB VDDIO VDDIO sg13_hv_pmos w=16u l=0.4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  $ as xmpb1
 xmnb2 PAD NGB VSS VSS sg13_hv_nmos w=6.2u l=0.45u ng=2 as=6.324p ad=3.286p ps=16.48u pd=8.32u  $ as xmnb1
 xmpb3 PAD PGB VDDIO VDDIO sg13_hv_pmos w=16u l=0.4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  $ as xmpb1
