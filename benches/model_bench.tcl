@@ -247,7 +247,9 @@ vrefp refp_s 0 {vref}
 rrefp refp_s vrefp 1k
 crefp vrefp 0 20p
 
-xdut dout pd rstb clk vrefn vrefp pad nc2 nc1 nc0 pc2 pc1 pc0 ready vdd vddio 0 espel
+* OE tied high and IE low: this bench does not test reception
+xdut dout pd rstb clk vrefn vrefp pad nc2 nc1 nc0 pc2 pc1 pc0 ready vdd 0 din vdd vddio 0 espel
+cdin din 0 20f
 
 * pad load: 2 pf pad, 20 ohm, 10 pf board
 cpad pad 0 2p

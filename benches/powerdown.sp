@@ -1,4 +1,4 @@
-espel power-down current: pd high from power-up and after a full wake-up, clk running, logic as its routed gates
+espel power-down current: pd high from power-up and after a full wake-up, clk running, IE high, logic as its routed gates
 .include $ROOT/build/flow/espel_ctrl.spice
 .include $ROOT/spice/espel.spice
 .param vref=0.55
@@ -30,7 +30,16 @@ cclk clk 0 50f
 cdout dout 0 50f
 .option method=gear
 
-xdut dout pd rstb clk vrefn vrefp pad nc2 nc1 nc0 pc2 pc1 pc0 ready vdd vddio 0 espel
+* OE high, as a user leaves it, and IE high, so the receiver's cut-off is what keeps its stage dark
+xdut dout pd rstb clk vrefn vrefp pad nc2 nc1 nc0 pc2 pc1 pc0 ready vdd vdd din vdd vddio 0 espel
+cdin din 0 20f
+
+* the pad held at half VDDIO by a source of its own, which ramps with VDDIO, through 10 kohm: a
+* floating pad settles near 0.7 V, where a stage that fails to cut off hardly conducts, and a
+* divider on VDDIO would add its own current to the figure. 10 kohm with the 12 pF of the pad load
+* settles within 0.4 us of the driver letting go of the pad after the wake-up.
+vpadhold padhold_s 0 pwl(0 0 0.2u {vddio/2})
+rpadhold padhold_s pad 10k
 
 vpadm pad padx 0
 cpad padx 0 2p
@@ -40,7 +49,7 @@ cready ready 0 5f
 
 .control
 set num_threads=1
-save i(vvdd) i(vvddio) v(ready)
+save i(vvdd) i(vvddio) v(ready) v(pad) v(vddio)
 tran 1n 3.1u
 
 * five clock periods in each state, from 0.4 us after the reset pulse and 0.4 us after pd rises
@@ -49,12 +58,17 @@ meas tran ivddio_up avg i(vvddio) from=1.0u to=1.25u
 meas tran t_ready when v(ready)=0.6 rise=1 td=1.25u
 meas tran ivdd_woken avg i(vvdd) from=2.85u to=3.1u
 meas tran ivddio_woken avg i(vvddio) from=2.85u to=3.1u
+* the pad's level in both windows, as a share of VDDIO
+meas tran pad_up avg v(pad) from=1.0u to=1.25u
+meas tran pad_woken avg v(pad) from=2.85u to=3.1u
+let pad_up_frac = pad_up / v(vddio)[length(v(vddio)) - 1]
+let pad_woken_frac = pad_woken / v(vddio)[length(v(vddio)) - 1]
 let wake_us = (t_ready - 1.25u) * 1e6
 let up_ua = -(ivdd_up + ivddio_up) * 1e6
 let woken_ua = -(ivdd_woken + ivddio_woken) * 1e6
 let vdd_ua = -((up_ua ge woken_ua) * ivdd_up + (up_ua lt woken_ua) * ivdd_woken) * 1e6
 let vddio_ua = -((up_ua ge woken_ua) * ivddio_up + (up_ua lt woken_ua) * ivddio_woken) * 1e6
 let total_ua = vdd_ua + vddio_ua
-print wake_us up_ua woken_ua vdd_ua vddio_ua total_ua
+print wake_us up_ua woken_ua vdd_ua vddio_ua total_ua pad_up_frac pad_woken_frac
 .endc
 .end

@@ -1,6 +1,6 @@
-* espel top level: logic, core, level shifters, pre-driver and output stage
+* espel top level: logic, core, level shifters, pre-driver, output stage and receiver
 .subckt espel DOUT PD RESETB CLK VREFN VREFP PAD NCODE2 NCODE1 NCODE0 PCODE2 PCODE1 PCODE0 READY
-+ VDD VDDIO VSS
++ OE IE DIN VDD VDDIO VSS
 
 * logic, bound to its rtl or gate view by the testbench
 xctrl CLK PD RESETB cmpn cmpp gclk_l det_en hold_l clr_l share_l cnt_l READY
@@ -18,10 +18,13 @@ xbcnt cnt cnt_l VDD VSS sg13g2_buf_1 $ the input of the phase generator's enable
 
 xcore enb hold clr share gclk cnt VREFN VREFP cmpn cmpp VDD VDDIO VSS espel_core
 
+* output enable: the pad is driven only while READY and OE are both high
+xgoe drv_en READY OE VDD VSS sg13g2_and2_1  $ smallest and; switches once a wake-up and with OE
+
 * level shifters
 xlsdet det_en det_en_h enb VDD VDDIO VSS espel_ls
 xlsdout DOUT dout_h doutb_h VDD VDDIO VSS espel_ls
-xlsoe READY oe_h oeb_h VDD VDDIO VSS espel_ls
+xlsoe drv_en oe_h oeb_h VDD VDDIO VSS espel_ls
 xlsn0 NCODE0 nc0_h nc0b_h VDD VDDIO VSS espel_ls
 xlsn1 NCODE1 nc1_h nc1b_h VDD VDDIO VSS espel_ls
 xlsn2 NCODE2 nc2_h nc2b_h VDD VDDIO VSS espel_ls
@@ -30,6 +33,9 @@ xlsp1 PCODE1 pc1_h pc1b_h VDD VDDIO VSS espel_ls
 xlsp2 PCODE2 pc2_h pc2b_h VDD VDDIO VSS espel_ls
 
 xdrv dout_h oe_h nc0_h nc1_h nc2_h pc0_h pc1_h pc2_h PAD VDDIO VSS espel_drv
+
+* receiver, on the same VDDIO-side code bits, with its own enable level shifter inside
+xrx PAD IE PD nc0_h nc1_h nc2_h pc0b_h pc1b_h pc2b_h DIN VDD VDDIO VSS espel_rx
 
 * wiring estimates between cells; the gate and pad wires of the driver come with its extraction
 cgclk gclk VSS 15f
@@ -42,4 +48,13 @@ ccmpn cmpn VSS 10f
 ccmpp cmpp VSS 10f
 cdout dout_h VSS 20f
 coe oe_h VSS 20f
+cdrven drv_en VSS 10f
+* code bits from their level shifters to the receiver's enables, and the receiver's pad wire
+cnc0 nc0_h VSS 20f
+cnc1 nc1_h VSS 20f
+cnc2 nc2_h VSS 20f
+cpc0b pc0b_h VSS 20f
+cpc1b pc1b_h VSS 20f
+cpc2b pc2b_h VSS 20f
+crxpad PAD VSS 30f
 .ends espel
