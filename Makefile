@@ -13,6 +13,7 @@ include mk/crossings.mk
 include mk/flow.mk
 include mk/model.mk
 include mk/plots.mk
+include mk/receiver.mk
 
 benches/prbs7.inc: benches/prbs7.tcl
 	tclsh benches/prbs7.tcl $@

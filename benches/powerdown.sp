@@ -24,8 +24,10 @@ crefp vrefp 0 20p
 
 * 50 fF of pad and wiring on each input pin; with the 200 ohm alone the step stalled on the pd net
 * in the wake-up at ss, -40 C
+* RESETB has 100 fF, since with the receiver added the step stalled on the rstb net during the VDD
+* ramp at ss, -40 C with 50 fF
 cpd pd 0 50f
-crstb rstb 0 50f
+crstb rstb 0 100f
 cclk clk 0 50f
 cdout dout 0 50f
 .option method=gear
@@ -34,12 +36,14 @@ cdout dout 0 50f
 xdut dout pd rstb clk vrefn vrefp pad nc2 nc1 nc0 pc2 pc1 pc0 ready vdd vdd din vdd vddio 0 espel
 cdin din 0 20f
 
-* the pad held at half VDDIO by a source of its own, which ramps with VDDIO, through 10 kohm: a
-* floating pad settles near 0.7 V, where a stage that fails to cut off hardly conducts, and a
-* divider on VDDIO would add its own current to the figure. 10 kohm with the 12 pF of the pad load
-* settles within 0.4 us of the driver letting go of the pad after the wake-up.
+* the pad held at half VDDIO by a source of its own, which ramps with VDDIO: a floating pad settles
+* near 0.7 V, where a stage that fails to cut off hardly conducts, and a divider on VDDIO would add
+* its own current to the figure
+* 2 kohm settles the pad load within 0.1 us of the driver letting go after the wake-up. With
+* 10 kohm the pad was still charging in the second window, partly through the output stage's
+* junctions to VDDIO, and the VDDIO current read 40 nA low.
 vpadhold padhold_s 0 pwl(0 0 0.2u {vddio/2})
-rpadhold padhold_s pad 10k
+rpadhold padhold_s pad 2k
 
 vpadm pad padx 0
 cpad padx 0 2p
