@@ -178,7 +178,7 @@ meas tran drive_oe max drive from=3.81u to=3.95u
 let faults = faults + (drive_oe gt 0)
 
 * receiver, from the sentinels that a DIN which never switches leaves: thresholds and hysteresis
-* negative, delays one second
+* negative, delays and their difference one second
 let hdd = 0.5 * v(vdd)[length(v(vdd)) - 1]
 let mio = 0.5 * vio
 let rx_vt_up = -1
@@ -196,7 +196,8 @@ let rx_hyst_frac = rx_found * (rx_vt_rise_frac - rx_vt_fall_frac) - (1 - rx_foun
 let rx_delay_rise_ns = rx_d_rise * 1e9
 let rx_delay_fall_ns = rx_d_fall * 1e9
 let rx_delay_ns = (rx_delay_rise_ns gt rx_delay_fall_ns) * rx_delay_rise_ns + (rx_delay_rise_ns le rx_delay_fall_ns) * rx_delay_fall_ns
-let rx_skew_ns = abs(rx_delay_rise_ns - rx_delay_fall_ns)
+let rx_missed = (rx_d_rise ge 1) + (rx_d_fall ge 1)
+let rx_skew_ns = abs(rx_delay_rise_ns - rx_delay_fall_ns) + 1e9 * rx_missed
 
 let ncode = floor(code_ready2 / 8)
 let pcode = code_ready2 - 8 * ncode

@@ -30,6 +30,10 @@ Pcode enables PMOS segments and sets the rising edge. Nine cross-coupled level s
 READY, the detector enable and the six code bits to VDDIO. A break-before-make pre-driver then
 drives the eleven units of each side, four base units and binary segments of 1, 2 and 4 units.
 
+The receiver, espel_rx, is a Schmitt stage on VDDIO whose input and feedback devices come in units
+that the same VDDIO-side code bits enable, so its thresholds follow the strength of the devices as
+the edge rate does (Receive path, below).
+
 The detectors, both comparators and the phase generator form espel_core, and the pre-driver and
 the output stage form espel_drv. Every analog cell (espel_core, espel_comp,
 espel_ls and espel_drv) is drawn in Magic, and every whole-circuit testbench simulates their
@@ -62,7 +66,7 @@ Pins
    * - DOUT
      - in
      - VDD
-     - Data to the pad, followed while READY is high
+     - Data to the pad, followed while READY and OE are high
    * - PD
      - in
      - VDD
@@ -80,9 +84,9 @@ Pins
      - analog
      - References of the NMOS and PMOS detectors, 0.55 V DC
    * - PAD
-     - out
+     - inout
      - VDDIO
-     - Driver output, high-impedance while READY is low
+     - Driver output, high-impedance while READY or OE is low, and receiver input
    * - Ncode[2:0], Pcode[2:0]
      - out
      - VDD
@@ -90,7 +94,19 @@ Pins
    * - READY
      - out
      - VDD
-     - Both codes latched and the pad enabled
+     - Both codes latched. The pad is driven while READY and OE are high.
+   * - OE
+     - in
+     - VDD
+     - Output enable, active high
+   * - IE
+     - in
+     - VDD
+     - Input enable, active high. The receiver works while IE is high and PD low.
+   * - DIN
+     - out
+     - VDD
+     - Level of the pad, with hysteresis. Low while IE is low or PD high.
    * - VDD, VDDIO, VSS
      - supply
      -
@@ -324,8 +340,18 @@ READY rises one period after the later side has written its code, which is 7 + k
 the first gated edge, where k is the step of the later side. READY therefore rises at most 32
 periods (1.6 us) after PD falls. The clock gate closes after the high phase in which READY rises,
 so the detectors, the phase generator and every flip-flop stop until the next wake-up. While READY
-is low every output gate is off and the pad is high-impedance. Once READY is high the pad follows
-DOUT.
+or OE is low every output gate is off and the pad is high-impedance. Once READY and OE are high the
+pad follows DOUT. OE is gated with READY by one sg13g2_and2_1 ahead of the output level shifter,
+so OE can't drive the pad before the codes are latched.
+
+Receive path
+~~~~~~~~~~~~
+
+While IE is high and PD low, DIN follows the pad with hysteresis. The receiver works before the
+first wake-up, on the codes that RESETB sets, and afterwards on the codes that the latch holds.
+While IE is low or PD high, series devices cut the receiver's stage off, so a floating pad or a pad
+at any level draws no current through it, and DIN is low. The thresholds are given as shares of
+VDDIO in the table of electrical characteristics, and doc/receiver.rst describes the stage.
 
 Power-down and reset
 ~~~~~~~~~~~~~~~~~~~~

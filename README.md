@@ -4,7 +4,9 @@ Espel is a 3.3 V GPIO output driver hard macro on IHP SG13G2. At every wake-up i
 strength of its own sg13_hv NMOS and PMOS devices with two switched-capacitor detectors, turns the
 two share counts into 3-bit drive codes, and enables 4 to 11 output units on each side, so that the
 20 to 80 percent edge rate into 10 pF stays between 1.0 and 2.0 V/ns at every process corner,
-supply (VDD 1.08 to 1.32 V, VDDIO 3.0 to 3.6 V) and junction temperature (-40 to 105 C).
+supply (VDD 1.08 to 1.32 V, VDDIO 3.0 to 3.6 V) and junction temperature (-40 to 105 C). Its
+receiver enables its input devices by the same codes, so that its thresholds stay near 0.6 and
+0.4 VDDIO over process and temperature.
 
 ```
             VDD domain (sg13_lv)                                  VDDIO domain (sg13_hv)
@@ -17,12 +19,16 @@ supply (VDD 1.08 to 1.32 V, VDDIO 3.0 to 3.6 V) and junction temperature (-40 to
                 |--DET_EN--------------------------> espel_ls --> stack enable (sg13_hv PMOS)
                 |--HOLD, CLR, SHARE, CNT-----------> detector switches, phase enable
                 +--> Ncode[2:0], Pcode[2:0], READY
- DOUT ---------------> espel_ls x9 (DOUT, READY, DET_EN, codes) --> espel_predrv --> espel_out --> PAD
+ OE --> and2 (READY) -+
+ DOUT ---------------> espel_ls x9 (DOUT, READY and OE, DET_EN, codes) --> espel_predrv --> espel_out --> PAD
+                                                       |codes                                  |
+ DIN <-- buf <-- hv inverter on VDD <-- Schmitt stage (units on the codes) <-------------------+
+ IE, PD --> nor2b --> espel_ls (receive enable) --> stage cut-off           espel_rx
  VREFN, VREFP -------> detectors (accumulator hold level, and with VDDIO the comparator threshold)
 ```
 
-espel_core holds the two detectors, the two StrongARM comparators and the phase generator, and
-espel_drv the pre-driver and the output stage. The four analog cells (espel_core, espel_comp,
+espel_core holds the two detectors, the two StrongARM comparators and the phase generator,
+espel_drv the pre-driver and the output stage, and espel_rx the receiver (doc/receiver.rst). The four analog cells (espel_core, espel_comp,
 espel_ls and espel_drv) are drawn in Magic by the scripts in layout/, and every whole-circuit bench
 simulates their extracted netlists, with estimated loads on the wires between the cells. Two one-unit sampling capacitors share with the accumulator in turn, two shares a clock
 period, and the comparator's threshold rises with VDDIO (0.06 VDDIO + 0.64 VREF) so that the count
@@ -41,9 +47,12 @@ a timed real-number model of the whole macro around the logic's own RTL (doc/mod
 | RESETB | in | VDD | reset, active low; also sets both codes to 4 |
 | CLK | in | VDD | 20 MHz detection clock; may run during power-down |
 | VREFN, VREFP | in | analog | detector references, 0.55 V DC; no current while PD is high |
-| PAD | out | VDDIO | driver output; load 2 pF, then 20 ohm, then 10 pF |
+| PAD | inout | VDDIO | driver output and receiver input; load 2 pF, then 20 ohm, then 10 pF |
 | Ncode[2:0], Pcode[2:0] | out | VDD | drive codes; 0 adds no segment, 7 adds all three |
-| READY | out | VDD | both codes latched, pad enabled |
+| READY | out | VDD | both codes latched; with OE high the pad is driven |
+| OE | in | VDD | output enable, active high; the pad is driven only while READY and OE are high |
+| IE | in | VDD | input enable, active high; the receiver works while IE is high and PD low |
+| DIN | out | VDD | level of the pad, with hysteresis; low while the receiver is disabled |
 | VDD, VDDIO, VSS | supply | | 1.2 V core, 3.3 V I/O, common ground |
 
 ## Results
