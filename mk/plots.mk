@@ -21,3 +21,12 @@ doc/vth_shift.csv: plots/vth_shift.tcl benches/plot_vth.sp doc/core_counts.csv $
 
 doc/vth_shift.png doc/count_sensitivity.csv &: doc/vth_shift.csv
 	tclsh plots/vth_shift.tcl plot
+
+# outside CI: receiver thresholds with the tt codes held against those of a sign-off run
+# The top bench is not run again (80 CPU minutes). REPORT names the signoff run of
+# signoff/espel.toml that gives the detected codes, for example one that CI made in its own clone.
+REPORT ?= build/signoff/espel/report.json
+
+.PHONY: rx-spread
+rx-spread: build/layout/espel_ls.gds plots/rx_spread.tcl $(PLOT_LIB)
+	tclsh plots/rx_spread.tcl -report $(REPORT)
