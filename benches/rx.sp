@@ -1,6 +1,7 @@
-espel receiver alone: thresholds on a slow triangle, delays on 1 ns steps, power-down current
-* The pad comes from a 50 ohm source into the top bench's pad load. The codes reach espel_rx
-* through their own level shifters, as in the macro.
+espel receiver: thresholds on a slow triangle, delays on 1 ns steps, power-down current
+* The pad comes from a 50 ohm source into the top bench's pad load and the disabled driver, whose
+* drains add to the pad what they add in the macro. The codes reach espel_rx through their own
+* level shifters, as in the macro.
 
 .param ncode=2 pcode=3
 .param nbit0={ncode-2*floor(ncode/2)} nbit1={floor(ncode/2)-2*floor(ncode/4)} nbit2={floor(ncode/4)}
@@ -48,6 +49,11 @@ xlsn2 n2 nc2 nc2b vddls vddio 0 espel_ls
 xlsp0 p0 pc0 pc0b vddls vddio 0 espel_ls
 xlsp1 p1 pc1 pc1b vddls vddio 0 espel_ls
 xlsp2 p2 pc2 pc2b vddls vddio 0 espel_ls
+
+* the driver on the same codes, with DOUT and OE low
+xlsd 0 dh dhb vddls vddio 0 espel_ls
+xlsoe 0 oeh oehb vddls vddio 0 espel_ls
+xdrv dh oeh nc0 nc1 nc2 pc0 pc1 pc2 pad vddio 0 espel_drv
 
 * pad: 50 ohm source, a triangle of 300 ns each way, a 1 ns step up and down, then half VDDIO
 * through power-down
