@@ -16,12 +16,15 @@ proc spill {path text} {
     close $channel
 }
 
-# a deck of benches/ with a corner header, a netlist and, for the driver deck, one code on both sides
-proc compose {deck header netlist {code {}}} {
+# a deck of benches/ with a corner header, a netlist and, for the driver and receiver decks, the
+# codes: one for both sides, or Ncode then Pcode
+proc compose {deck header netlist {codes {}}} {
     global root
     set lines [split [slurp [file join $root $deck]] \n]
     set body [string map [list {$ROOT} $root] [join [lrange $lines 1 end] \n]]
-    if {$code ne "" && ![regsub -line {^\.param ncode=\S+ pcode=\S+} $body ".param ncode=$code pcode=$code" body]} {
+    set ncode [lindex $codes 0]
+    set pcode [lindex $codes end]
+    if {$codes ne "" && ![regsub -line {^\.param ncode=\S+ pcode=\S+} $body ".param ncode=$ncode pcode=$pcode" body]} {
         error "$deck has no .param ncode= pcode= line"
     }
     return "[lindex $lines 0]\n$header\n.include $netlist\n$body"

@@ -1,17 +1,27 @@
 #!/usr/bin/env tclsh
 # usage: tclsh benches/model_bench.tcl (a command bench of signoff/espel.toml, at one corner)
 # Block benches at the corner give model/espel_model.sv its parameters, the model runs in Icarus,
-# and a short whole-circuit run gives the transistors' counts, codes and edges to compare.
+# and a short whole-circuit run gives the transistors' counts, codes, edges and receiver
+# thresholds to compare.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches lib.tcl]
 source [file join $root benches order_bench.tcl]
 
-# reset, PD and clock as in the order bench's deck, then two pad edges, in ns
+# reset, PD and clock as in the order bench's deck, two pad edges, then OE low, IE high and a
+# received triangle, in ns
 # READY comes at most 1.05 us after PD falls at any corner, so DOUT waits until 1.6 us.
-set timeline {reset_ns 300 pd_fall_ns 400 clk_start_ns 50 dout_rise_ns 1600 dout_fall_ns 1630 stop_ns 1660}
+set timeline {reset_ns 300 pd_fall_ns 400 clk_start_ns 50 dout_rise_ns 1600 dout_fall_ns 1630
+    oe_fall_ns 1650 rx_start_ns 1680 rx_peak_ns 1980 rx_end_ns 2280 stop_ns 2290}
 set core_stop_ns 1600
 set vref 0.55
+
+# receiver code pairs, Ncode then Pcode, ascending in the unit ratio (4 + Ncode) / (8 + Pcode)
+# The detected codes give 0.44 to 0.78 over the detector sweep, and these pairs 0.36 to 0.91.
+# At one ratio the threshold still moves with the total of units, by up to 0.017 VDDIO at tt
+# between 0, 0 and 3, 6; the middle Pcode kept the interpolation within 0.007 VDDIO of every
+# detected pair at tt.
+set rx_pairs {0 3  1 3  2 3  3 3  4 3  6 3}
 
 # SPICE number with a scale suffix
 proc spice_value {text} {
@@ -208,6 +218,59 @@ proc driver_figures {log timing} {
     return $result
 }
 
+# rise time of the receiver deck's slow triangle, in ns
+proc rx_ramp_ns {text} {
+    if {![regexp -line {^vsrc\s+\S+\s+0\s+pwl\(0 0 (\S+) 0 (\S+) \{vddio\} (\S+) 0 } $text -> start peak end]} {
+        error "the receiver deck's source is not the triangle pwl"
+    }
+    set rise [expr {([spice_value $peak] - [spice_value $start]) * 1e9}]
+    set fall [expr {([spice_value $end] - [spice_value $peak]) * 1e9}]
+    if {$rise <= 0 || abs($rise - $fall) > 1e-6 * $rise} {
+        error "the receiver deck's triangle is not symmetric: $rise ns up, $fall ns down"
+    }
+    return $rise
+}
+
+# thresholds as shares of VDDIO and delays in ns from a receiver log
+proc rx_figures {log} {
+    set result [dict create]
+    foreach name {vt_rise_frac vt_fall_frac} {
+        set value [measured $log $name]
+        if {$value <= 0 || $value >= 1} { error "$name is not within 0 to 1: $value" }
+        dict set result $name $value
+    }
+    foreach name {delay_rise_ns delay_fall_ns} {
+        set value [measured $log $name]
+        if {$value <= 0} { error "$name is not positive: $value" }
+        dict set result $name $value
+    }
+    return $result
+}
+
+# the model's receiver table from the runs at each code pair, in the order of the pairs
+# The model adds the delay after its threshold, so the table's thresholds are the receiver's less
+# the ramp's travel over the delay, and the model crosses on the same ramp where the receiver does.
+proc rx_table {pairs figures ramp_ns} {
+    set table [dict create rx_points [expr {[llength $pairs] / 2}]]
+    set index 0
+    foreach {ncode pcode} $pairs {
+        set run [dict get $figures "$ncode $pcode"]
+        set ratio [expr {(4.0 + $ncode) / (8.0 + $pcode)}]
+        if {$index > 0 && $ratio <= [dict get $table rx_ratio_[expr {$index - 1}]]} {
+            error "code pair $ncode, $pcode does not ascend in the unit ratio"
+        }
+        set rise_ns [dict get $run delay_rise_ns]
+        set fall_ns [dict get $run delay_fall_ns]
+        dict set table rx_ratio_$index $ratio
+        dict set table rx_rise_$index [expr {[dict get $run vt_rise_frac] - $rise_ns / $ramp_ns}]
+        dict set table rx_fall_$index [expr {[dict get $run vt_fall_frac] + $fall_ns / $ramp_ns}]
+        dict set table rx_rise_ns_$index $rise_ns
+        dict set table rx_fall_ns_$index $fall_ns
+        incr index
+    }
+    return $table
+}
+
 # the short whole-circuit deck
 proc whole_deck {header netlist image} {
     global root env timeline vref
@@ -218,7 +281,7 @@ proc whole_deck {header netlist image} {
     dict for {name value} $timeline {
         lappend changes @[string toupper $name]@ $value
     }
-    return [string map $changes {espel whole circuit for the model bench: one wake-up and two pad edges
+    return [string map $changes {espel whole circuit for the model bench: one wake-up, two pad edges and a received triangle
 @HEADER@
 .include @NETLIST@
 .include @STDCELLS@
@@ -238,6 +301,10 @@ vclk clk_s 0 pulse(0 {vdd} @CLK_START_NS@n 200p 200p 24.8n 50n)
 rclk clk_s clk 200
 vdout dout_s 0 pwl(0 0 @DOUT_RISE_NS@n 0 @DOUT_RISE_NS@.2n {vdd} @DOUT_FALL_NS@n {vdd} @DOUT_FALL_NS@.2n 0)
 rdout dout_s dout 200
+voe oe_s 0 pwl(0 0 0.1u 0 0.2u {vdd} @OE_FALL_NS@n {vdd} @OE_FALL_NS@.2n 0)
+roe oe_s oe 200
+vie ie_s 0 pwl(0 0 @OE_FALL_NS@n 0 @OE_FALL_NS@.2n {vdd})
+rie ie_s ie 200
 
 * references, board source with decoupling
 vrefn refn_s 0 {vref}
@@ -247,8 +314,7 @@ vrefp refp_s 0 {vref}
 rrefp refp_s vrefp 1k
 crefp vrefp 0 20p
 
-* OE tied high and IE low: this bench does not test reception
-xdut dout pd rstb clk vrefn vrefp pad nc2 nc1 nc0 pc2 pc1 pc0 ready vdd 0 din vdd vddio 0 espel
+xdut dout pd rstb clk vrefn vrefp pad nc2 nc1 nc0 pc2 pc1 pc0 ready oe ie din vdd vddio 0 espel
 cdin din 0 20f
 
 * pad load: 2 pf pad, 20 ohm, 10 pf board
@@ -265,9 +331,16 @@ cpc1 pc1 0 5f
 cpc0 pc0 0 5f
 cready ready 0 5f
 
+* receive source: 50 ohm and a switch that closes once OE has fallen, then the triangle
+vrx rx_s 0 pwl(0 0 @RX_START_NS@n 0 @RX_PEAK_NS@n {vddio} @RX_END_NS@n 0)
+rrx rx_s rx_r 50
+vrxon rxon 0 pwl(0 0 @RX_START_NS@n 0 @RX_START_NS@.1n 1)
+srx rx_r pad rxon 0 rxswitch
+.model rxswitch sw vt=0.5 vh=0.1 ron=0.01 roff=1e12
+
 .control
 set num_threads=1
-save v(load) v(ready) v(vdd) v(vddio) v(nc2) v(nc1) v(nc0) v(pc2) v(pc1) v(pc0)
+save v(load) v(ready) v(vdd) v(vddio) v(nc2) v(nc1) v(nc0) v(pc2) v(pc1) v(pc0) v(pad) v(din)
 + v(xdut.cnt) v(xdut.cmpn) v(xdut.cmpp) v(xdut.xcore.stb) v(xdut.xcore.accn) v(xdut.xcore.accp)
 + v(xdut.xcore.vthn) v(xdut.xcore.vthp)
 * the core run's step: the NMOS level at tt lies within 1 mV of the trip, where a 0.5 ns step
@@ -306,6 +379,17 @@ meas tran t_fall trig v(load) val=$&v80 fall=1 td=@DOUT_FALL_NS@n targ v(load) v
 let rise_vns = 0.6 * vio / t_rise * 1e-9
 let fall_vns = 0.6 * vio / t_fall * 1e-9
 print count_n count_p ncode pcode ready_us rise_vns fall_vns
+
+* receiver thresholds: the pad when DIN crosses half VDD on each ramp
+* Both start from a sentinel, so a receiver that never switches gives a negative threshold and
+* the run still prints it.
+let rx_vt_up = -1
+let rx_vt_down = -1
+meas tran rx_vt_up find v(pad) when v(din)=$&half rise=1 td=@RX_START_NS@n
+meas tran rx_vt_down find v(pad) when v(din)=$&half fall=1 td=@RX_PEAK_NS@n
+let rx_vt_rise_frac = rx_vt_up / vio
+let rx_vt_fall_frac = rx_vt_down / vio
+print rx_vt_rise_frac rx_vt_fall_frac
 .endc
 .end
 }]
@@ -328,6 +412,24 @@ proc run_figures {log} {
         dict set result $name $value
     }
     return $result
+}
+
+# receiver thresholds from the whole-circuit or the model's log; a negative one never switched
+proc rx_thresholds {log} {
+    set result [dict create]
+    foreach name {rx_vt_rise_frac rx_vt_fall_frac} {
+        dict set result $name [measured $log $name]
+    }
+    return $result
+}
+
+# the larger of the two thresholds' differences, as a share of VDDIO
+proc rx_error {model transistors} {
+    set worst 0.0
+    foreach name {rx_vt_rise_frac rx_vt_fall_frac} {
+        set worst [expr {max($worst, abs([dict get $model $name] - [dict get $transistors $name]))}]
+    }
+    return $worst
 }
 
 # the larger of the two edges' errors, in percent of the transistors' rate
@@ -400,7 +502,7 @@ proc seconds_since {start} {
 }
 
 proc run_bench {} {
-    global env root timeline vref
+    global env root timeline vref rx_pairs
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_VDDIO} {
         if {![info exists env($name)] || $env($name) eq ""} { error "$name is not set" }
     }
@@ -444,6 +546,17 @@ proc run_bench {} {
     }
     lappend times driver [seconds_since $start]
 
+    # receiver at each code pair
+    set start [clock milliseconds]
+    set ramp_ns [rx_ramp_ns [slurp $root/benches/rx.sp]]
+    set receiver [dict create]
+    foreach {ncode pcode} $rx_pairs {
+        set log [simulate $dir/rx_${ncode}_$pcode [compose benches/rx.sp $header $netlist [list $ncode $pcode]]]
+        dict set receiver "$ncode $pcode" [rx_figures $log]
+    }
+    set table [rx_table $rx_pairs $receiver $ramp_ns]
+    lappend times rx [seconds_since $start]
+
     # the model at the corner
     set start [clock milliseconds]
     set parameters [dict create vddio $vddio vref $vref]
@@ -458,13 +571,15 @@ proc run_bench {} {
             dict set parameters ${name}_$code [dict get $driver($code) $name]
         }
     }
-    set model [run_figures [run_model [compile_model $dir/model] $dir/model [dict merge $parameters $timeline]]]
+    set log [run_model [compile_model $dir/model] $dir/model [dict merge $parameters $table $timeline]]
+    set model [dict merge [run_figures $log] [rx_thresholds $log]]
     lappend times model [seconds_since $start]
 
     # whole circuit
     set channel $::whole_run
     unset ::whole_run
-    set transistors [run_figures [finish_simulation $dir/whole $channel]]
+    set log [finish_simulation $dir/whole $channel]
+    set transistors [dict merge [run_figures $log] [rx_thresholds $log]]
     lappend times whole [seconds_since $whole_start]
 
     # parameters
@@ -485,19 +600,29 @@ proc run_bench {} {
     for {set code 0} {$code < 8} {incr code} {
         puts [format "  %-6d %9.4f %9.4f %9.3f %9.3f" $code {*}[lmap name {rise_vns fall_vns rise_ns fall_ns} {dict get $driver($code) $name}]]
     }
+    puts [format "  %-6s %7s %9s %9s %9s %9s %9s %9s" codes ratio vt_rise vt_fall rx_rise rx_fall rise_ns fall_ns]
+    set index 0
+    foreach {ncode pcode} $rx_pairs {
+        set run [dict get $receiver "$ncode $pcode"]
+        puts [format "  %-6s %7.4f %9.5f %9.5f %9.5f %9.5f %9.3f %9.3f" "$ncode, $pcode" \
+            [dict get $table rx_ratio_$index] [dict get $run vt_rise_frac] [dict get $run vt_fall_frac] \
+            {*}[lmap name {rx_rise rx_fall rx_rise_ns rx_fall_ns} {dict get $table ${name}_$index}]]
+        incr index
+    }
 
     # model against transistors
     puts [format "  %-10s %12s %12s" "" model transistors]
-    foreach name {count_n count_p ncode pcode ready_us rise_vns fall_vns} {
-        puts [format "  %-10s %12s %12s" $name [dict get $model $name] [dict get $transistors $name]]
+    foreach name {count_n count_p ncode pcode ready_us rise_vns fall_vns rx_vt_rise_frac rx_vt_fall_frac} {
+        puts [format "  %-16s %12s %12s" $name [dict get $model $name] [dict get $transistors $name]]
     }
     puts "  seconds: [join [lmap {name value} $times {format "%s %.0f" $name $value}] {, }]"
-    foreach name {count_n count_p ncode pcode ready_us rise_vns fall_vns} {
+    foreach name {count_n count_p ncode pcode ready_us rise_vns fall_vns rx_vt_rise_frac rx_vt_fall_frac} {
         puts "${name}_model = [dict get $model $name]"
         puts "${name}_transistors = [dict get $transistors $name]"
     }
     puts [format "edge_error_pct = %.3f" [edge_error $model $transistors]]
     puts [format "edge_vns = %.4f" [pick_edge [dict get $model rise_vns] [dict get $model fall_vns]]]
+    puts [format "rx_error_frac = %.5f" [rx_error $model $transistors]]
 }
 
 if {[info script] eq $argv0} {

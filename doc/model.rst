@@ -6,7 +6,7 @@ delays and no analog solver. It instantiates the logic's own RTL (the files that
 in LOGIC_RTL), and replaces the detectors, the comparators and the driver chain by the equations
 and tables below. Its parameters are plusargs, so one image serves every corner, and each of them
 comes from a block bench run at the same corner by the model bench. model/tb_espel_model.sv drives
-it through one wake-up and two pad edges.
+it through one wake-up, two pad edges and a received triangle.
 
 Equations
 ---------
@@ -28,11 +28,13 @@ leave on Ca at every share. Without them the recursion towards VS counts 1 to 2 
 the core at tt and ff and 2 fewer at ss (the section on model counts in the design failures). On the drawn core the two sampling capacitors also take different
 steps, which the two offsets follow.
 
-The pad floats until READY. After each DOUT edge the pad ramps linearly from the rail at the rate
-of the code that sets that edge (Pcode rising, Ncode falling), placed so that it passes 20 percent
-of VDDIO (rising) or 80 percent (falling) at the delay that the driver bench measured for that
-code. READY enables the pad after the falling delay of the present Ncode. PD clears the sequence
-and READY and holds the codes, as the RTL does, and the detectors take no share while it is high.
+The pad is driven while READY and OE are both high. Otherwise it takes the level of the input
+pad_in, which stands for what the board puts on the pad. After each DOUT edge the pad ramps
+linearly from the rail at the rate of the code that sets that edge (Pcode rising, Ncode falling),
+placed so that it passes 20 percent of VDDIO (rising) or 80 percent (falling) at the delay that
+the driver bench measured for that code. READY and OE enable the pad after the falling delay of
+the present Ncode. PD clears the sequence and READY and holds the codes, as the RTL does, and the
+detectors take no share while it is high.
 
 Parameters
 ----------
@@ -67,6 +69,15 @@ Parameters
    * - rise_ns_0 to 7, fall_ns_0 to 7
      - DOUT edge to 20 percent rising and to 80 percent falling
      - the same driver runs
+   * - rx_points, rx_ratio_i
+     - receiver table, points ascending in the unit ratio
+     - benches/rx.sp at each code pair of the bench
+   * - rx_rise_i, rx_fall_i
+     - receiver thresholds, as a share of VDDIO
+     - the same receiver runs, less the ramp's travel over the delay
+   * - rx_rise_ns_i, rx_fall_ns_i
+     - pad at half VDDIO to DIN at half VDD, rising and falling
+     - the same receiver runs
 
 Bench
 -----
@@ -80,13 +91,20 @@ espel_out) runs at each corner, through signoff's header and netlist:
    the top level's wiring estimates on the core's control and comparator nets, with the
    accumulators read at every strobe,
 3. the driver chain at the eight codes,
-4. the model in Icarus, at the corner's VDDIO and with those parameters,
-5. the whole circuit (spice/espel.spice) for one wake-up and two edges on the model's timeline: PD
-   falls at 0.4 us, DOUT rises at 1.6 us and falls at 1.63 us, and the run stops at 1.66 us. Its time step is limited to 0.2 ns, as in the core run.
+4. the receiver (benches/rx.sp) at six code pairs, Ncode 0, 1, 2, 3, 4 and 6 with Pcode 3,
+5. the model in Icarus, at the corner's VDDIO and with those parameters,
+6. the whole circuit (spice/espel.spice) for one wake-up, two edges and a received triangle on the
+   model's timeline: PD falls at 0.4 us, DOUT rises at 1.6 us and falls at 1.63 us, OE falls and
+   IE rises at 1.65 us, a 50 ohm source is switched onto the pad at 1.68 us and rises to VDDIO in
+   300 ns and falls back in 300 ns, and the run stops at 2.29 us. Its time step is limited to
+   0.2 ns, as in the core run.
 
 The logic of the core and whole-circuit runs is compiled from the same files as the model's. The
-bench prints both runs' counts, codes, READY time and edges side by side, and the figures below.
-It fails when a simulation fails or a figure is missing.
+model's testbench drives the same triangle into pad_in. The bench prints both runs' counts, codes,
+READY time, edges and receiver thresholds side by side, and the figures below.
+It fails when a simulation fails or a figure is missing. The whole circuit's thresholds start
+from a sentinel, so a receiver there that never switches gives negative thresholds and fails row
+model_rx_agreement, and the run still completes.
 
 .. list-table::
    :header-rows: 1
@@ -101,9 +119,20 @@ It fails when a simulation fails or a figure is missing.
    * - edge_vns, the model's rising or falling rate, whichever lies farther from 1.5 V/ns
      - model_edge_rate
      - 1.0 to 2.0 V/ns
+   * - rx_error_frac, the larger of the rising and falling threshold differences, model against
+       the whole circuit, as a share of VDDIO
+     - model_rx_agreement
+     - at most 0.01
+   * - rx_vt_rise_frac_model, the pad level at which the model's DIN rises, as a share of VDDIO
+     - model_rx_threshold_rise
+     - 0.55 to 0.65
+   * - rx_vt_fall_frac_model, the pad level at which the model's DIN falls, as a share of VDDIO
+     - model_rx_threshold_fall
+     - 0.35 to 0.45
 
-Row model_edge_rate holds the model alone to the specification's window, so that a circuit fault
-which moves model and transistors alike still fails a row.
+Rows model_edge_rate, model_rx_threshold_rise and model_rx_threshold_fall hold the model alone to
+the specification's window, so that a circuit fault which moves model and transistors alike still
+fails a row.
 
 Results
 -------
@@ -209,6 +238,85 @@ spice/espel_out.spice) no longer reaches any simulation once the driver is drawn
 LVS fault of signoff/driver.toml, which the same CI run caught (xmn11 and xmn12 merge to 68.2 um in
 the schematic against 12.4 um in the layout).
 
+Receiver
+--------
+
+DIN follows the pad through a Schmitt stage while IE is high and PD low, also before the first
+wake-up, on the codes that the latch holds. Otherwise the stage is held low and so is DIN. The
+stage goes high when the pad reaches the rising threshold and low when it falls to the falling
+one, and DIN follows the stage after the rising or falling delay.
+
+The receiver's NMOS and PMOS units are enabled by the two codes, and its thresholds follow the
+unit ratio (4 + Ncode) / (8 + Pcode). The model therefore reads its thresholds and delays from a
+table against that ratio and interpolates it linearly at the held codes, holding the end values
+beyond the table. The bench fills the table from benches/rx.sp at six code pairs, Ncode 0, 1, 2,
+3, 4 and 6 with Pcode 3 (ratio 0.364 to 0.909), which spans the ratios that the detectors give
+over their sweep (0.444 to 0.778, doc/core_counts.csv). rx.sp measures a threshold as the pad
+level when DIN crosses half VDD on a 300 ns ramp, which includes the receiver's delay. The model
+adds its delay after the threshold, so each table threshold is the measured one less the ramp's
+travel over the delay (delay / 300 ns of VDDIO), and the model crosses where the receiver does on
+a ramp of the same rate.
+
+The ratio does not fix the thresholds alone. At tt, 27 C and 3.3 V the 64 code pairs of rx.sp
+(schematic receiver, extracted level shifters, runs outside CI on the working tree of
+24 December 2026) spread by up to 0.017 VDDIO in the rising threshold at one ratio (0.647 at
+Ncode 0, Pcode 0 against 0.631 at 3, 6, both 0.500). The table at Pcode 3 came within 0.0072 VDDIO
+of every code pair that the detector sweep gives, and within 0.0056 VDDIO of the codes of the five
+corners, in those runs.
+
+The figures below come from ``signoff sim signoff/espel.toml model --corner CORNER --out
+build/m1_CORNER`` on the working tree of 24 December 2026 (08:28 to 08:34 UTC runs, parent
+commit bceaafa). The receiver runs simulate the receiver as a schematic with the extracted level shifters. The
+whole circuit simulates the extracted espel_core, espel_comp, espel_ls and espel_drv and the
+receiver as a schematic. Thresholds are shares of VDDIO.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt (27 C, 3.3 V)
+     - ss (-40 C, 3.0 V)
+   * - Ncode, Pcode (model and whole circuit)
+     - 2, 3
+     - 4, 5
+   * - Rising threshold, receiver runs at Ncode 0 / 6 (Pcode 3)
+     - 0.7210 / 0.5294
+     - 0.6924 / 0.5219
+   * - Rising threshold, model / whole circuit
+     - 0.6198 / 0.6207
+     - 0.5773 / 0.5779
+   * - Falling threshold, model / whole circuit
+     - 0.3960 / 0.3960
+     - 0.3781 / 0.3784
+   * - rx_error_frac
+     - 0.00084
+     - 0.00061
+   * - Bench wall time before / with the receiver, s
+     - 115.6 / 150.9
+     - 120.2 / 163.7
+   * - Bench CPU time before / with the receiver, s
+     - 203 / 291
+     - 207 / 310
+
+At tt the held codes (2, 3) are a point of the table, and at ss (4, 5, ratio 0.615) the model
+interpolates between 2, 3 and 3, 3. The times were taken with /usr/bin/time around signoff sim,
+one corner at a time with no other bench running. "Before" is the bench without its receiver
+part, with espel_rx added to the bench's cells, which the whole circuit instantiates. The
+whole-circuit run grew from 112 s to 146 s at tt and from 116 s to 160 s at ss, and the six
+receiver runs took 50 to 54 s beside it, so the bench still ends with the whole circuit.
+
+The planted fault rx_segment_bit_slip wires the enable of the receiver's 2-unit NMOS segment to
+Ncode bit 2 in place of bit 1 in spice/espel_rx.spice. Ncode 2 and 3 then enable two NMOS units
+fewer, and Ncode 4 and 5 two more, than they select. The receiver has no layout yet, so the slip
+reaches the receiver runs and the whole circuit alike, and row model_rx_threshold_rise holds the
+model's own threshold to its window. With the patch applied to a copy of the working tree of the
+runs above (the same command at tt and ss, 08:55 to 09:00 UTC), the model's rising threshold
+reached 0.7210 VDDIO at tt (Ncode 2, Pcode 3, with 4 NMOS units in place of 6) against
+0.7219 in the whole circuit, and 0.6509 at ss, so the row fails at both corners. At ss the whole
+circuit's codes (4, 5) carry the misplaced segment and its threshold fell to 0.5413, while the
+model interpolates between the table's points at Ncode 2 and 3, which lack it, so
+model_rx_agreement failed there as well (0.1097 VDDIO).
+
 Logic testbench
 ---------------
 
@@ -221,7 +329,8 @@ the expected count from the recursion above and the code from the encoder tables
 control sequence, READY, the clock gate and the codes in 27 cases (24 whole wake-ups, two cut
 short by PD, one reset during the count), with every code from 0 to 7 on both sides. The
 model's remaining plusargs come from verif/tb_espel_ctrl.plusargs, which benches/icarus_bench.tcl
-passes to vvp. The reset test (verif/tb_reset.sv) still drives the bare logic with its own
+passes to vvp, among them the grid's receiver table (below). The testbench holds OE high and IE
+low, so DIN stays low. The reset test (verif/tb_reset.sv) still drives the bare logic with its own
 strobed comparator levels.
 
 Long records
@@ -253,6 +362,10 @@ process's own VDD.
    * - rise_vns and fall_vns of each code, interpolated in their logarithm
      - doc/driver_sweep.csv, benches/driver.sp with Ncode = Pcode = code
      - extracted level shifter and driver
+
+No sweep holds the receiver and the grid reads no receiver figure, so every grid point passes the
+model the same two-point receiver table, the ends of the model bench's table in the tt run of
+the section on the receiver (schematic receiver).
 
 The sweeps keep neither the level of each sampling capacitor nor the driver delays. One offset
 therefore serves both capacitors (Da = Db), chosen so that the recursion from V0 crosses the core

@@ -18,6 +18,11 @@ set high_limit 2.0
 set grid_temps 27
 for {set temp -40} {$temp <= 105} {incr temp 5} { lappend grid_temps $temp }
 set grid_temps [lsort -real -unique $grid_temps]
+# No sweep holds the receiver, and the grid reads no receiver figure, but the model needs a table:
+# the ends of the model bench's at tt, 27 C, 3.3 V.
+set receiver {rx_points 2 rx_ratio_0 0.3636 rx_rise_0 0.716 rx_fall_0 0.427 rx_rise_ns_0 1.48
+    rx_fall_ns_0 0.89 rx_ratio_1 0.9091 rx_rise_1 0.526 rx_fall_1 0.371 rx_rise_ns_1 0.88
+    rx_fall_ns_1 0.94}
 set grid_vddios {}
 for {set step 0} {$step <= 12} {incr step} { lappend grid_vddios [format %.2f [expr {3.0 + 0.05 * $step}]] }
 
@@ -122,7 +127,7 @@ proc grid_parameters {process temp vddio} {
     }
     dict set result vddio $vddio
     dict set result vref $::vref
-    return $result
+    return [dict merge $result $::receiver]
 }
 
 # at most -jobs model runs at once

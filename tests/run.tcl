@@ -284,6 +284,29 @@ check "model_bench: whole-circuit figures" {[dict get $whole count_n] == 12 && [
 check "model_bench: whole-circuit log without an edge fails" {[catch {run_figures [slurp $cases/model_whole_missing.log]}]}
 check "model_bench: code out of range fails" {[catch {run_figures [string map {"ncode = 2" "ncode = 9"} [slurp $cases/model_whole.log]]}]}
 
+# receiver: its deck's triangle, the runs at each code pair, the model's table and the thresholds
+check "model_bench: receiver deck's triangle" {abs([rx_ramp_ns [slurp $root/benches/rx.sp]] - 300) < 1e-9}
+check "model_bench: receiver deck without its triangle fails" {[catch {rx_ramp_ns "vsrc src 0 pwl(0 0 100n 0 400n {vddio} 600n 0 )"}]}
+set rx_case [rx_figures [slurp $cases/model_rx.log]]
+check "model_bench: receiver figures" {[dict get $rx_case vt_rise_frac] == 0.6 && [dict get $rx_case vt_fall_frac] == 0.4
+    && [dict get $rx_case delay_rise_ns] == 1.2 && [dict get $rx_case delay_fall_ns] == 0.9}
+check "model_bench: model_rx_missing.log fails" {[catch {rx_figures [slurp $cases/model_rx_missing.log]}]}
+check "model_bench: receiver threshold outside 0 to 1 fails" {[catch {rx_figures [string map {"vt_rise_frac = 6" "vt_rise_frac = -6"} [slurp $cases/model_rx.log]]}]}
+set rx_runs [dict create "0 3" $rx_case "4 3" [dict merge $rx_case {vt_rise_frac 0.57 delay_fall_ns 0.6}]]
+set rx_case_table [rx_table {0 3 4 3} $rx_runs 300.0]
+check "model_bench: receiver table" {[dict get $rx_case_table rx_points] == 2
+    && abs([dict get $rx_case_table rx_ratio_0] - 4.0 / 11.0) < 1e-12 && abs([dict get $rx_case_table rx_ratio_1] - 8.0 / 11.0) < 1e-12
+    && abs([dict get $rx_case_table rx_rise_0] - 0.596) < 1e-12 && abs([dict get $rx_case_table rx_rise_1] - 0.566) < 1e-12
+    && abs([dict get $rx_case_table rx_fall_0] - 0.403) < 1e-12 && abs([dict get $rx_case_table rx_fall_1] - 0.402) < 1e-12
+    && [dict get $rx_case_table rx_fall_ns_1] == 0.6}
+check "model_bench: receiver pairs out of order fail" {[catch {rx_table {4 3 0 3} $rx_runs 300.0}]}
+set rx_whole [rx_thresholds [slurp $cases/model_whole.log]]
+check "model_bench: whole-circuit thresholds" {[dict get $rx_whole rx_vt_rise_frac] == 0.6 && [dict get $rx_whole rx_vt_fall_frac] == 0.4}
+set rx_missed [rx_thresholds [string map {"rx_vt_rise_frac = 6.0000000000e-01" "rx_vt_rise_frac = -3.0303030303e-01"} [slurp $cases/model_whole.log]]]
+check "model_bench: a missed threshold is an error of more than 0.9" {[rx_error $rx_missed $rx_whole] > 0.9}
+check "model_bench: threshold error" {abs([rx_error {rx_vt_rise_frac 0.61 rx_vt_fall_frac 0.38} $rx_whole] - 0.02) < 1e-12}
+check "model_bench: whole-circuit log without thresholds fails" {[catch {rx_thresholds [slurp $cases/model_whole_missing.log]}]}
+
 # accumulator of a known recursion: each sampling capacitor leads to its own level, share k lands
 # 2 ns into its half period (75 + 25 k ns), and its strobe is high for 4 ns from 100 + 25 k ns
 proc write_core_case {path start vs offsets ratio shares} {
@@ -335,8 +358,19 @@ for {set code 0} {$code < 8} {incr code} {
     dict set known rise_ns_$code 4.0
     dict set known fall_ns_$code 4.5
 }
+# receiver thresholds linear in the unit ratio, so the interpolation is exact at any code pair
+set receiver_known [dict create rx_points 3]
+foreach index {0 1 2} ratio {0.3 0.6 1.2} {
+    dict set receiver_known rx_ratio_$index $ratio
+    dict set receiver_known rx_rise_$index [expr {0.7 - 0.2 * $ratio}]
+    dict set receiver_known rx_fall_$index [expr {0.35 + 0.05 * $ratio}]
+    dict set receiver_known rx_rise_ns_$index 1.5
+    dict set receiver_known rx_fall_ns_$index 3.0
+}
+set known [dict merge $known $receiver_known]
 set image [compile_model $work_model/model]
-set result [run_figures [run_model $image $work_model/model $known]]
+set log [run_model $image $work_model/model $known]
+set result [dict merge [run_figures $log] [rx_thresholds $log]]
 set rtl [slurp $root/rtl/espel_ctrl.sv]
 foreach side {n p} vs {0.76 0.70} name {NCODE_STEPS PCODE_STEPS} {
     set expected [plain_count [expr {$vs + 0.01}] 0.43 0.969697 0.545]
@@ -351,6 +385,18 @@ foreach side {n p} vs {0.76 0.70} name {NCODE_STEPS PCODE_STEPS} {
 check "model: rising rate of its code" {abs([dict get $result rise_vns] - (0.9 + 0.2 * [dict get $result pcode])) < 0.002}
 check "model: falling rate of its code" {abs([dict get $result fall_vns] - (0.95 + 0.2 * [dict get $result ncode])) < 0.002}
 check "model: a missing parameter fails" {[catch {run_model $image $work_model/model [dict remove $known trip_p]}]}
+
+# the model's thresholds on the timeline's triangle: the table's at its codes, plus the ramp's
+# travel over the delay
+set ratio [expr {(4.0 + [dict get $result ncode]) / (8.0 + [dict get $result pcode])}]
+set ramp [expr {[dict get $timeline rx_peak_ns] - [dict get $timeline rx_start_ns]}]
+check "model: rising threshold at its codes" {abs([dict get $result rx_vt_rise_frac] - (0.7 - 0.2 * $ratio + 1.5 / $ramp)) < 1e-4}
+check "model: falling threshold at its codes" {abs([dict get $result rx_vt_fall_frac] - (0.35 + 0.05 * $ratio - 3.0 / $ramp)) < 1e-4}
+check "model: a missing receiver point fails" {[catch {run_model $image $work_model/model [dict remove $known rx_fall_2]}]}
+check "model: receiver ratios out of order fail" {[catch {run_model $image $work_model/model [dict merge $known {rx_ratio_1 1.5}]}]}
+set never [dict merge $known {rx_rise_0 1.2 rx_rise_1 1.2 rx_rise_2 1.2}]
+set missed [rx_thresholds [run_model $image $work_model/model $never]]
+check "model: a receiver that never switches gives negative thresholds" {[dict get $missed rx_vt_rise_frac] < 0 && [dict get $missed rx_vt_fall_frac] < 0}
 file delete -force $work_model
 
 # flow report and the wire load of the routed netlist

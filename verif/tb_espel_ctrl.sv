@@ -13,7 +13,10 @@ module tb_espel_ctrl;
   logic [2:0] ncode, pcode;
   real        pad;
 
-  espel_model dut (.dout, .pd, .resetb, .clk, .ncode, .pcode, .ready, .pad, .pad_driven);
+  espel_model dut (
+    .dout, .pd, .resetb, .clk, .oe(1'b1), .ie(1'b0), .pad_in(0.0), .ncode, .pcode, .ready, .pad,
+    .pad_driven, .din()
+  );
 
   assign gclk   = dut.gclk;
   assign det_en = dut.det_en;
