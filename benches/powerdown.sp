@@ -5,7 +5,9 @@ espel power-down current: pd high from power-up and after a full wake-up, clk ru
 
 vvddio vddio 0 pwl(0 0 0.2u {vddio})
 vvdd vdd 0 pwl(0 0 0.3u 0 0.4u {vdd})
-vrstb rstb_s 0 pwl(0 0 0.3u 0 0.4u {vdd} 0.5u {vdd} 0.5002u 0 0.6u 0 0.6002u {vdd})
+* RESETB stays low through the VDD ramp, as in the top bench; rising with VDD it stalled the step
+* on the rstb and nc2 nets at ss, fs and ff once the receiver was added
+vrstb rstb_s 0 pwl(0 0 0.45u 0 0.4502u {vdd} 0.5u {vdd} 0.5002u 0 0.6u 0 0.6002u {vdd})
 rrstb rstb_s rstb 200
 * pd high from power-up, low at 1.25 us for a full wake-up, high again at 2.45 us
 vpd pd_s 0 pwl(0 0 0.3u 0 0.4u {vdd} 1.25u {vdd} 1.2502u 0 2.45u 0 2.4502u {vdd})

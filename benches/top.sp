@@ -4,6 +4,10 @@ espel whole circuit: power-up, reset, interrupted and full wake-ups, pad edges, 
 
 .param vref=0.55
 
+* gear: under trapezoidal integration the step collapsed on the receiver's regenerative edge at
+* ff, 105 C, 3.6 V, even with the wiring estimates inside espel_rx
+.option method=gear
+
 * supplies, vddio first
 vvddio vddio 0 pwl(0 0 0.2u {vddio})
 vvdd vdd 0 pwl(0 0 0.25u 0 0.35u {vdd})

@@ -325,3 +325,65 @@ Cause: trapezoidal integration on the stiff input nets, where each pin has picos
 constant (not separated further). Fix: the deck integrates with gear, and gives 170.03 uA where a
 0.5 ns step limit under trapezoidal integration gives 170.13 uA. Runs: the CI deck of commit
 9e0f663 in plain ngspice, three variants side by side.
+
+Receiver hysteresis from switched slices too small
+--------------------------------------------------
+
+The first receiver was a ratioed inverter whose NMOS and PMOS units each had a slice switched in
+by the output, so that the ratio changed between the two states. Slices three times the main
+devices gave 0.13 to 0.15 VDDIO of hysteresis at tt, against the 0.2 needed to centre both
+thresholds in their windows. Cause: at 1.5 to 2 V of gate drive the hv devices' currents follow
+the ratio of widths far less than the square law, so the threshold moves little with it. Fix: a
+Schmitt stage whose feedback devices are of the other type (PMOS on x, NMOS on y), so each
+threshold is still a ratio of NMOS to PMOS units and the hysteresis is set by the feedback widths.
+Runs: rx bench at tt, schematic, during sizing.
+
+Receiver too slow on the rising edge
+------------------------------------
+
+With the down-shift fed from the stage output a, DIN rose 1.71 ns after the pad at fs, 105 C,
+3.6 V. Cause: a ends its fall slowly, and the down-shift's hv inverter on VDD switches only once a
+is below about 0.45 V. With a second hv inverter between them the edge was sharp, but with the
+driver's drains on the pad, the whole circuit's rising delay was 1.48 ns there. Fix: the
+down-shift takes b, the feedback inverter's output, and DIN is driven by an inverter, so the
+down-shift's slow PMOS edge falls on the faster falling edge of the pad. The PMOS cut-off was
+doubled to 32 um, since at 16 um its drain sagged 0.23 V while the stage switched. Runs: rx bench
+and top bench at tt and the 20 conditions, schematic receiver.
+
+Receiver bench without an operating point
+-----------------------------------------
+
+The rx bench with its supplies at their values from time zero stopped with "timestep too small"
+in the operating point at ff, -40 C, 3.6 V, and once at node ie during the triangle. Cause: the
+level shifters' latches and the Schmitt stage leave the operating point with several solutions.
+Fix: VDDIO ramps first and VDD and the code inputs after it, and 50 fF sit on each VDD-side input.
+Runs: rx bench at the 20 conditions.
+
+Top bench stopped on the receiver's switching edge
+--------------------------------------------------
+
+With the receiver in the top bench, four of the 20 runs stopped with "timestep too small" between
+4.12 and 4.43 us, where the triangle crosses a threshold and the Schmitt stage regenerates. Cause:
+trapezoidal integration on the stage's regenerative edge, with no capacitance on its inner nodes
+in the schematic. Wiring estimates of 5 fF on x, y, a and b let three of the four through, and the
+fourth (ff, 105 C, 3.6 V) ran with gear integration, which the top bench now uses. 20 fF on those
+nodes also ran through under trapezoidal integration, but slowed the receiver by 0.14 ns. Runs:
+the stopped runs in plain ngspice, variants side by side.
+
+Power-down pad hold that read the VDDIO current low
+---------------------------------------------------
+
+With the pad held at half VDDIO through 10 kohm, the VDDIO current after the wake-up read -29 to
+-48 nA. Cause: the driver pulls the pad low until PD rises, and with 12 pF of pad load the pad was
+still charging in the measuring window, partly through the output stage's drain junctions to
+VDDIO. Fix: 2 kohm, which settles the pad within 0.1 us. Runs: powerdown bench at every corner.
+
+Power-down deck stalled in the VDD ramp with the receiver
+---------------------------------------------------------
+
+With the receiver added, the powerdown bench stopped with "timestep too small" 0.35 to 0.36 us
+into the run at ss, fs and ff, on the rstb net or on the nc2 pin, while VDD and RESETB ramped
+together. 100 fF on RESETB let the first form of the receiver through at ss but not the final
+one. Fix: RESETB stays low until VDD is up (0.45 us), as in the top bench, and the reset pulse at
+0.5 us is unchanged. Runs: the stopped runs in plain ngspice, variants side by side (ff then gave
+1.868 uA).

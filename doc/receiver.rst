@@ -43,36 +43,65 @@ and a weak PMOS raises Pcode, which adds PMOS units and lifts the falling thresh
 The fixed PMOS units set the thresholds' temperature coefficient. Both codes rise by about two
 steps from -40 to 105 C, and with four base units on each side the ratio of enabled NMOS to PMOS
 units stays near one. The stage alone puts its rising threshold about 0.04 VDDIO higher at 105 C
-than at -40 C, so the spread of that threshold over the 20 conditions was 0.097 VDDIO, against a
-window of 0.10. With four fixed PMOS units the ratio, (4 + Ncode) / (8 + Pcode), rises with the
-codes, and the spread fell to 0.087 VDDIO (block bench runs below). Eight fixed units gave 0.075
-over six bounding conditions, but moved the slow and fast corners apart by as much, since the
-PMOS codes then count for less.
+than at -40 C. In the sizing runs (rx bench, schematic, with the codes that the model grid gives
+at each of the 20 conditions) the rising threshold spread over 0.097 VDDIO with four base units on
+each side, against a window of 0.10, and over 0.082 with four fixed PMOS units more, where the
+ratio (4 + Ncode) / (8 + Pcode) rises with the codes. Eight fixed units gave 0.075 over six bounding
+conditions but moved the slow and fast corners apart by as much, since the PMOS codes then count
+for less.
 
 A tenth espel_ls carries the receive enable, IE and not PD (one sg13g2_nor2b_1), to VDDIO. While it
 is low, series devices at the foot and head of the stage (xmncut, xmpcut) cut every path, and a
 minimum PMOS holds a at VDDIO, so DIN is low and a pad at any level draws no current through the
-stage.
+stage. xmpcut is 32 um wide, because at 16 um its drain sagged by 0.23 V while the stage switched,
+which left the falling delay at 1.44 ns at ss, 105 C.
 
 Down-shift
 ----------
 
-The output of the stage, inverted twice on VDDIO (b, then a2, which gives a full-swing edge), drives
-an sg13_hv inverter on VDD, the arrangement of the kit's sg13g2_LevelDown, and then an sg13g2_buf_1
-drives DIN. Its hv PMOS pulls up with no more than VDD of gate drive, so this was run alone before
-the rest was built (benches/downshift.sp, ``make downshift``, schematic, input from an hv inverter
-of the stage's size, DIN loaded with 20 fF):
+The feedback inverter's output b drives an sg13_hv inverter on VDD, the arrangement of the kit's
+sg13g2_LevelDown, whose output c drives DIN through an sg13g2_inv_1. Its hv PMOS pulls up with
+no more than VDD of gate drive, so a down-shift was run alone at ss, -40 C, VDD 1.08 V before the
+rest was built. That first form took the stage output through a second hv inverter on VDDIO, had
+an 8 um PMOS and a 1 um NMOS and drove an sg13g2_buf_1, and c rose 0.271 ns after its input crossed
+half VDDIO (0.376 ns with a 2 um PMOS). In the whole receiver that chain left the rising delay at
+1.48 ns at fs, 105 C, 3.6 V, so the down-shift now takes b directly and DIN is driven by an
+inverter, which is smaller than the sg13g2_buf_2 allowed for DIN. The down-shift's slow edge, the
+PMOS pull-up, then falls on the pad's falling edge, which is the faster one through the stage, and
+a minimum NMOS slows the other edge so that the two delays stay within 0.34 ns.
 
-=====================  =========  =========  ==================
-condition              c rises    c falls    DIN rises / falls
-=====================  =========  =========  ==================
-ss, -40 C, 1.08 V, 3.0 V  0.271 ns   0.041 ns   0.495 / 0.207 ns
-ss, -40 C, 1.08 V, 3.6 V  0.283 ns   0.024 ns   0.507 / 0.190 ns
-=====================  =========  =========  ==================
+The final down-shift alone (benches/downshift.sp, ``make downshift``, schematic, input from the
+feedback inverter's sizes, DIN loaded with 20 fF), from b at half VDDIO to c or DIN at half VDD:
 
-Delays are from the down-shift's input at half VDDIO to c or DIN at half VDD. The first sizing
-(hv PMOS 2 um) gave 0.376 ns for c rising at ss, -40 C, 3.0 V, and the 8 um device chosen gives
-0.271 ns. The rising edge of DIN stays the slower one through the whole receiver.
+==========================  =========  =========  =========  =========
+condition                   c rises    c falls    DIN rises  DIN falls
+==========================  =========  =========  =========  =========
+ss, -40 C, 1.08 V, 3.0 V    0.241 ns   0.158 ns   0.319 ns   0.388 ns
+ss, -40 C, 1.08 V, 3.6 V    0.251 ns   0.134 ns   0.292 ns   0.398 ns
+==========================  =========  =========  =========  =========
+
+Block bench
+-----------
+
+benches/rx.sp runs the receiver at one code pair: codes through their own level shifters, the
+driver disabled on the same codes so that its drains load the pad as in the macro, a 50 ohm source
+into the pad load (2 pF, 20 ohm, 10 pF) with a triangle of 300 ns each way and 1 ns steps, then PD
+high with IE high and the pad at half VDDIO. At the 20 conditions, with the codes that the top bench
+detected there, the final schematic gives:
+
+===========================  ================  ======================
+figure                       limit             rx bench, 20 conditions
+===========================  ================  ======================
+rising threshold             0.55 to 0.65      0.559 to 0.645 VDDIO
+falling threshold            0.35 to 0.45      0.374 to 0.420 VDDIO
+hysteresis                   at least 0.1      0.185 VDDIO or more
+delay, rising / falling      at most 1.5 ns    1.371 / 1.328 ns
+difference of the delays     at most 0.5 ns    0.338 ns
+===========================  ================  ======================
+
+The lowest rising threshold is at ss, -40 C, 3.6 V (Ncode 2, Pcode 2), the highest at sf, 105 C,
+3.0 V (Ncode 5, Pcode 4). The whole-circuit figures, with the codes detected in the same run, are
+the rows of the top bench (datasheet, Electrical characteristics).
 
 Threshold spread with held and detected codes
 ---------------------------------------------
