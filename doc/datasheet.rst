@@ -377,7 +377,9 @@ Electrical characteristics
 
 Unless another run is named, every figure of this section comes from the clean-clone CI run of
 commit 07649fd (CI wall time 2003 s, "118 passed, 0 failed"), in which ``signoff run`` on signoff/espel.toml, signoff/core.toml
-and signoff/driver.toml each gave SIGNOFF PASS.
+and signoff/driver.toml each gave SIGNOFF PASS. The receiver's rows, and the powerdown row with the
+receiver, come from the clean-clone CI run of commit 30586e7 (3345 s, "134 passed, 0 failed",
+SIGNOFF PASS on all three), in which the other rows moved as the README's results table gives.
 
 The worst figure is the one nearest its limit over every corner and condition of the row, with the
 range over those conditions in parentheses. The margin is the distance of the worst figure from
@@ -482,10 +484,10 @@ driver's code span to their design. The sources are:
      - extracted
    * - powerdown_current
      - at most 2 uA
-     - 1.828 uA (0.004 to 1.828)
-     - ff, after a wake-up
-     - 0.172 uA (8.6 percent)
-     - extracted, routed logic
+     - 1.868 uA (0.007 to 1.868)
+     - ff, after a wake-up, IE high, pad at VDDIO/2
+     - 0.132 uA (6.6 percent)
+     - extracted, routed logic, schematic receiver (CI of 30586e7)
    * - detection_current
      - at most 200 uA
      - 170.0 uA
@@ -570,6 +572,48 @@ driver's code span to their design. The sources are:
      - ss, 105 C, VDDIO 3.0 V
      - 0.411 V/ns
      - extracted level shifters and driver
+   * - rx_threshold_rise (project)
+     - 0.55 to 0.65 VDDIO
+     - 0.6456 (0.575 to 0.646)
+     - sf, 105 C, VDDIO 3.0 V
+     - 0.0044 VDDIO
+     - extracted, schematic receiver, codes of the same run
+   * - rx_threshold_fall (project)
+     - 0.35 to 0.45 VDDIO
+     - 0.3779 (0.378 to 0.420)
+     - fs, -40 C, VDDIO 3.0 V
+     - 0.0279 VDDIO
+     - extracted, schematic receiver, codes of the same run
+   * - rx_hysteresis (project)
+     - at least 0.1 VDDIO
+     - 0.194 (0.194 to 0.228)
+     - ss, -40 C, VDDIO 3.0 V
+     - 0.094 VDDIO
+     - extracted, schematic receiver, codes of the same run
+   * - rx_delay (project)
+     - at most 1.5 ns
+     - 1.374 ns (0.968 to 1.374)
+     - ss, 105 C, VDDIO 3.0 V
+     - 0.126 ns
+     - extracted, schematic receiver, codes of the same run
+   * - rx_delay_match (project)
+     - at most 0.5 ns
+     - 0.304 ns (0.002 to 0.304)
+     - ss, -40 C, VDDIO 3.6 V
+     - 0.196 ns
+     - extracted, schematic receiver, codes of the same run
+   * - rx_powerdown_vdd (project)
+     - at most 50 nA
+     - 26.4 nA (0.005 to 26.4)
+     - ff, 105 C, VDDIO 3.0 V
+     - 23.6 nA
+     - schematic receiver, rx bench
+   * - model_rx_agreement (project)
+     - at most 0.01 VDDIO
+     - 0.0070 (0.00075 to 0.0070)
+     - ss
+     - 0.0030 VDDIO
+     - model against extracted, schematic receiver
 
 The stretch row edge_rate_tight is missed at one of the 20 conditions and gates nothing. The core's
 own configuration also passes DRC (no violation) and LVS (352 devices and 13 ports match), catches

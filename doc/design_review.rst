@@ -94,7 +94,13 @@ run that covers the case in this release, or says that its step is not built yet
      - degrading
      - Receive measures start at a sentinel and are listed in may_fail, or run in a deck of their
        own.
-     - Not built yet (receive path step).
+     - Covered. The top bench measures the receiver after its last wake-up: OE falls, IE rises, a
+       switch connects the 50 ohm source 150 ns later, and every receive measure starts at a
+       sentinel and is in may_fail. Rows rx_threshold_rise, rx_threshold_fall, rx_hysteresis,
+       rx_delay and rx_delay_match were met at the 20 conditions beside the binding rows in the
+       clean-clone CI of commit 30586e7. ``make rx-off`` runs the top bench at tt with IE held
+       low (tests/cases/receiver_off.patch on a copy): the receive figures stayed at their
+       sentinels and were printed as missed, and every other row was met.
    * - R17
      - The extracted driver and the later configurations push CI past 30 minutes.
      - degrading
@@ -108,7 +114,11 @@ run that covers the case in this release, or says that its step is not built yet
        off hardly conducts.
      - minor
      - A bench source that ramps with VDDIO holds the pad at VDDIO/2 through a high resistance.
-     - Not built yet (receive path step).
+     - Covered. The powerdown bench keeps IE high and OE high and holds the pad from its own
+       source through 2 kohm (10 kohm left the pad still charging in the second window,
+       doc/failures.rst); the pad sat at 0.49 to 0.50 VDDIO in both windows. powerdown_current
+       was 1.868 uA at ff in the CI of 30586e7, and row rx_powerdown_vdd holds the receiver's VDD
+       cells to 50 nA (26.4 nA at ff, 105 C).
    * - R19
      - The whole macro can't pass LVS with five buffers outside espel_ctrl, and its flat extraction
        breaks the top bench's probes.

@@ -138,137 +138,11 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/espel.toml model --corner CORNER --out
-build/h2_CORNER`` on the working tree of 23 December 2026 (12:10 UTC runs, parent commit 3cd4a05).
-They are the model against the extracted espel_core and espel_comp, with the level shifters,
-pre-driver and output stage as schematics. Rates are in V/ns.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure, model / transistors
-     - tt (27 C, 3.3 V)
-     - ss (-40 C, 3.0 V)
-     - ff (105 C, 3.6 V)
-   * - NMOS count, shares
-     - 12 / 12
-     - 18 / 18
-     - 11 / 11
-   * - PMOS count, shares
-     - 13 / 13
-     - 20 / 20
-     - 11 / 11
-   * - Ncode, Pcode
-     - 2, 3 / 2, 3
-     - 4, 5 / 4, 5
-     - 1, 1 / 1, 1
-   * - READY after PD falls, us
-     - 0.700 / 0.701
-     - 0.850 / 0.851
-     - 0.650 / 0.651
-   * - Rising rate
-     - 1.5514 / 1.5445
-     - 1.4876 / 1.4827
-     - 1.4091 / 1.4052
-   * - Falling rate
-     - 1.3716 / 1.3654
-     - 1.5579 / 1.5480
-     - 1.2551 / 1.2524
-   * - edge_error_pct
-     - 0.453
-     - 0.637
-     - 0.278
-   * - edge_vns
-     - 1.3716
-     - 1.5579
-     - 1.2551
-
-The model's parameters in the same runs:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Parameter, NMOS / PMOS
-     - tt
-     - ss
-     - ff
-   * - VS, V
-     - 0.7649 / 0.7634
-     - 0.6648 / 0.6515
-     - 0.8471 / 0.8588
-   * - ratio
-     - 0.96876 / 0.96937
-     - 0.96110 / 0.96249
-     - 0.96945 / 0.96935
-   * - V0, V
-     - 0.4332 / 0.4332
-     - 0.4229 / 0.4228
-     - 0.4343 / 0.4343
-   * - VTRIP, V
-     - 0.5450 / 0.5522
-     - 0.5323 / 0.5343
-     - 0.5659 / 0.5696
-   * - Da, Db, mV
-     - 82.3, -16.8 / 87.3, -12.1
-     - 1.4, -48.1 / 9.2, -42.0
-     - 129.4, -14.4 / 129.5, -14.1
-   * - Worst level error against the core run up to the count, mV
-     - 0.69 / 0.56
-     - 0.98 / 0.71
-     - 0.52 / 0.54
-
-A bench run took 160 to 190 s of CPU time (/usr/bin/time around signoff sim, one ngspice thread,
-three corners at once on this design machine): about 2 s for the DC run, 42 to 49 s for the core
-run, 27 s for the eight driver runs, under 1 s for the model and 89 to 110 s for the whole circuit.
-The whole-circuit run now starts first and runs beside the others, which need no result of it. At
-tt with a PRBS run beside it, the bench took 134 s of wall time and 256 s of CPU time, against
-about 230 s of wall time for each corner in the clean-clone CI run of commit f906c1c, where the
-planted driver fault reran the bench at all five corners, four at a time, in 407 s.
-
-``make model-bench MODEL_CORNER=tt`` runs the bench outside CI, and mk/model.mk also builds the
-model's image (``make model``).
-
-The planted fault drv_bit2_enable_slip is a slip in layout/espel_drv.tcl that takes the bit-2 NG
-half's enable from the base leg's enable line, so the four bit-2 NMOS units switch at every Ncode.
-signoff run plants it as a [[fault]] of signoff/espel.toml, rebuilds the layout and simulates the
-patched extraction. In the clean-clone CI run of commit 07649fd the model's edge reached
-2.13 V/ns at tt (Ncode 2 falls with ten units in place of six), and 2 of the 5 corners fell
-outside 1.0 to 2.0 V/ns, so row model_edge_rate fails. The
-schematic slip that it replaces (driver_leg_width_slip, one bit-1 NMOS unit typed 62u wide in
-spice/espel_out.spice) no longer reaches any simulation once the driver is drawn, and stands as an
-LVS fault of signoff/driver.toml, which the same CI run caught (xmn11 and xmn12 merge to 68.2 um in
-the schematic against 12.4 um in the layout).
-
-Receiver
---------
-
-DIN follows the pad through a Schmitt stage while IE is high and PD low, also before the first
-wake-up, on the codes that the latch holds. Otherwise the stage is held low and so is DIN. The
-stage goes high when the pad reaches the rising threshold and low when it falls to the falling
-one, and DIN follows the stage after the rising or falling delay.
-
-The receiver's NMOS and PMOS units are enabled by the two codes, and its thresholds follow the
-unit ratio (4 + Ncode) / (8 + Pcode). The model therefore reads its thresholds and delays from a
-table against that ratio and interpolates it linearly at the held codes, holding the end values
-beyond the table. The bench fills the table from benches/rx.sp at six code pairs, Ncode 0, 1, 2,
-3, 4 and 6 with Pcode 3 (ratio 0.364 to 0.909), which spans the ratios that the detectors give
-over their sweep (0.444 to 0.778, doc/core_counts.csv). rx.sp measures a threshold as the pad
-level when DIN crosses half VDD on a 300 ns ramp, which includes the receiver's delay. The model
-adds its delay after the threshold, so each table threshold is the measured one less the ramp's
-travel over the delay (delay / 300 ns of VDDIO), and the model crosses where the receiver does on
-a ramp of the same rate.
-
-The ratio does not fix the thresholds alone. At tt, 27 C and 3.3 V the 64 code pairs of rx.sp
-(schematic receiver, extracted level shifters, runs outside CI on the working tree of
-24 December 2026) spread by up to 0.017 VDDIO in the rising threshold at one ratio (0.647 at
-Ncode 0, Pcode 0 against 0.631 at 3, 6, both 0.500). The table at Pcode 3 came within 0.0072 VDDIO
-of every code pair that the detector sweep gives, and within 0.0056 VDDIO of the codes of the five
-corners, in those runs.
-
-The figures below come from ``signoff sim signoff/espel.toml model --corner CORNER --out
-build/m1_CORNER`` on the working tree of 24 December 2026 (08:28 to 08:34 UTC runs, parent
-commit bceaafa). The receiver runs simulate the receiver as a schematic with the extracted level shifters. The
-whole circuit simulates the extracted espel_core, espel_comp, espel_ls and espel_drv and the
-receiver as a schematic. Thresholds are shares of VDDIO.
+build/m_CORNER`` on commit 413cc8f, the receiver as it stands, with the disabled driver on the
+block bench's pad (10:19 UTC runs, tt and ss side by side with a powerdown run). The receiver runs
+simulate the receiver as a schematic with the extracted level shifters and driver. The whole
+circuit simulates the extracted espel_core, espel_comp, espel_ls and espel_drv and the receiver
+as a schematic. Thresholds are shares of VDDIO.
 
 .. list-table::
    :header-rows: 1
@@ -280,37 +154,35 @@ receiver as a schematic. Thresholds are shares of VDDIO.
      - 2, 3
      - 4, 5
    * - Rising threshold, receiver runs at Ncode 0 / 6 (Pcode 3)
-     - 0.7210 / 0.5294
-     - 0.6924 / 0.5219
+     - 0.7237 / 0.5404
+     - 0.6981 / 0.5290
    * - Rising threshold, model / whole circuit
-     - 0.6198 / 0.6207
-     - 0.5773 / 0.5779
+     - 0.6250 / 0.6258
+     - 0.5834 / 0.5904
    * - Falling threshold, model / whole circuit
-     - 0.3960 / 0.3960
-     - 0.3781 / 0.3784
+     - 0.4040 / 0.4040
+     - 0.3835 / 0.3862
    * - rx_error_frac
-     - 0.00084
-     - 0.00061
-   * - Bench wall time before / with the receiver, s
-     - 115.6 / 150.9
-     - 120.2 / 163.7
-   * - Bench CPU time before / with the receiver, s
-     - 203 / 291
-     - 207 / 310
+     - 0.00075
+     - 0.0070
+   * - Seconds of the receiver runs / whole circuit
+     - 199 / 312
+     - 191 / 311
 
 At tt the held codes (2, 3) are a point of the table, and at ss (4, 5, ratio 0.615) the model
-interpolates between 2, 3 and 3, 3. The times were taken with /usr/bin/time around signoff sim,
-one corner at a time with no other bench running. "Before" is the bench without its receiver
-part, with espel_rx added to the bench's cells, which the whole circuit instantiates. The
-whole-circuit run grew from 112 s to 146 s at tt and from 116 s to 160 s at ss, and the six
-receiver runs took 50 to 54 s beside it, so the bench still ends with the whole circuit.
+interpolates between 2, 3 and 3, 3, where the ratio alone sets a rising threshold 0.007 VDDIO
+below that of the whole circuit. The receiver runs now carry the driver, and take about 190 s
+beside the whole circuit, so the bench still ends with the whole circuit. An earlier form of the
+receiver, without the driver on the block bench's pad, gave rx_error_frac 0.00084 at tt and
+0.00061 at ss, and the bench took 151 s (tt) and 164 s (ss) of wall time alone, against 116 s and
+120 s without its receiver part.
 
 The planted fault rx_segment_bit_slip wires the enable of the receiver's 2-unit NMOS segment to
 Ncode bit 2 in place of bit 1 in spice/espel_rx.spice. Ncode 2 and 3 then enable two NMOS units
 fewer, and Ncode 4 and 5 two more, than they select. The receiver has no layout yet, so the slip
 reaches the receiver runs and the whole circuit alike, and row model_rx_threshold_rise holds the
-model's own threshold to its window. With the patch applied to a copy of the working tree of the
-runs above (the same command at tt and ss, 08:55 to 09:00 UTC), the model's rising threshold
+model's own threshold to its window. With the patch applied to a copy of the earlier form of the
+receiver (the same command at tt and ss, 08:55 to 09:00 UTC), the model's rising threshold
 reached 0.7210 VDDIO at tt (Ncode 2, Pcode 3, with 4 NMOS units in place of 6) against
 0.7219 in the whole circuit, and 0.6509 at ss, so the row fails at both corners. At ss the whole
 circuit's codes (4, 5) carry the misplaced segment and its threshold fell to 0.5413, while the

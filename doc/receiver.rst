@@ -166,6 +166,21 @@ threshold 0.006 to 0.032 VDDIO lower than 3.0 V. Five conditions lie above the r
 and sf at 105 C and 3.0 V, sf at 105 C and 3.6 V, sf at -40 C and 3.0 V) and one below it (fs at
 -40 C and 3.6 V).
 
-The detected side needs a ``signoff run`` of signoff/espel.toml on the present receiver, and none
-has been made yet. Until then doc/rx_spread.csv and doc/rx_spread.png are not committed, and the
-detected spreads are not given here.
+``make rx-spread`` on the final receiver, with the report of the clean-clone CI run of commit
+30586e7 (SIGNOFF PASS), gives the spreads below over the 20 conditions (held codes from the rx
+bench, detected codes from that run's top bench, schematic receiver in both):
+
+==================  ====================  ====================
+threshold           tt codes held         codes detected
+==================  ====================  ====================
+rising              0.554 to 0.707 VDDIO  0.575 to 0.646 VDDIO
+falling             0.366 to 0.439 VDDIO  0.378 to 0.420 VDDIO
+==================  ====================  ====================
+
+The detected codes halve the spread of the rising threshold (0.153 to 0.071 VDDIO) and bring the
+falling one from 0.073 to 0.042 VDDIO. The held-code table above that one comes from an earlier
+form of the receiver.
+
+.. figure:: rx_spread.png
+
+   Receiver thresholds at the 20 conditions, codes held at tt (open) and detected (filled).

@@ -123,14 +123,15 @@ proc detected {report} {
 
     set found [dict create]
     foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != 5} { error "[relative $values]: unread line $line" }
-        lassign $fields row where value unit netlist
-        switch -- $row {
+        # other rows may quote a condition that holds commas, so only the two rows are split
+        switch -- [lindex [split $line ,] 0] {
             rx_threshold_rise { set edge rise }
             rx_threshold_fall { set edge fall }
             default continue
         }
+        set fields [split $line ,]
+        if {[llength $fields] != 5} { error "[relative $values]: unread line $line" }
+        lassign $fields row where value unit netlist
         if {![regexp {^(\w+) temp=(-?[0-9.]+) vddio=([0-9.]+)$} $where -> process temp vddio]} {
             error "[relative $values]: unread condition $where of $row"
         }

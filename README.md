@@ -58,37 +58,45 @@ a timed real-number model of the whole macro around the logic's own RTL (doc/mod
 ## Results
 
 The figures come from `signoff run` on signoff/core.toml, signoff/driver.toml and signoff/espel.toml
-in a clean clone of commit 07649fd (CI wall time 2003 s, "118 passed, 0 failed", SIGNOFF PASS on all
-three). A clean clone of commit f873d00, which changes only documents and the pending list, gave
-the same figures in 1931 s. Every whole-circuit bench simulates the four analog cells (espel_core, espel_comp, espel_ls
-and espel_drv) extracted from their layout, with estimated loads on the wires between the cells
-("extracted"). The powerdown and detection benches run the logic as its routed netlist in
+in a clean clone of commit 30586e7 (CI wall time 3345 s, "134 passed, 0 failed", SIGNOFF PASS on all
+three). Every whole-circuit bench simulates the four drawn analog cells (espel_core, espel_comp,
+espel_ls and espel_drv) extracted from their layout, with estimated loads on the wires between the
+cells ("extracted"), and the receiver espel_rx as its schematic with wiring estimates, since it is
+not drawn yet. The powerdown and detection benches run the logic as its routed netlist in
 transistors, the others as RTL. signoff's own table calls the whole-circuit figures "on the
-schematic", because the five sg13g2 buffers outside the logic block have no layout yet. Rows at
-every corner also run at -40 and 105 C and at VDDIO 3.0 and 3.6 V.
+schematic", because the sg13g2 gates outside the logic block and the receiver have no layout yet.
+Rows at every corner also run at -40 and 105 C and at VDDIO 3.0 and 3.6 V.
 
 | row | limit | worst | unit | where | range | source | status |
 |---|---|---|---|---|---|---|---|
 | function_typical (faults) | at most 0 | 0 | | tt | 0 | extracted | met |
 | function (faults) | at most 0 | 0 | | every corner | 0 | extracted | met |
-| edge_rate | 1.0 to 2.0 | 1.185 | V/ns | fs, 105 C, 3.6 V | 1.185 to 1.684 | extracted | met, 18.5 % margin |
-| edge_rate_tight (stretch) | 1.2 to 1.8 | 1.185 | V/ns | fs, 105 C, 3.6 V | 1.185 to 1.684 | extracted | missed, 1 of 20 outside |
+| edge_rate | 1.0 to 2.0 | 1.163 | V/ns | fs, 105 C, 3.6 V | 1.163 to 1.696 | extracted | met, 16.3 % margin |
+| edge_rate_tight (stretch) | 1.2 to 1.8 | 1.163 | V/ns | fs, 105 C, 3.6 V | 1.163 to 1.696 | extracted | missed, 1 of 20 outside |
 | ready_time | at most 2.0 | 1.001 | us | ss, 105 C, 3.0 V | 0.601 to 1.001 | extracted | met |
 | accumulator_low | at least 0.4 | 0.416 | V | ss, -40 C, 3.0 V | 0.416 to 0.432 | extracted | met |
 | accumulator_high | at most 0.9 | 0.614 | V | sf, 105 C, 3.6 V | 0.552 to 0.614 | extracted | met |
-| prbs7_100 | at least 90 | 100 | % | every corner | 100 | extracted | met |
-| prbs7_150 (stretch) | at least 90 | 99.94 | % | ff | 99.94 to 99.99 | extracted | met |
-| powerdown_current | at most 2 | 1.828 | uA | ff, after a wake-up | 0.004 to 1.828 | extracted, routed logic | met, 172 nA margin |
-| detection_current | at most 200 | 170.0 | uA | tt | | extracted, routed logic | met |
+| prbs7_100 | at least 90 | 99.99 | % | ff | 99.99 to 100 | extracted | met |
+| prbs7_150 (stretch) | at least 90 | 99.92 | % | ff | 99.92 to 99.99 | extracted | met |
+| powerdown_current | at most 2 | 1.868 | uA | ff, after a wake-up, IE high, pad at VDDIO/2 | 0.007 to 1.868 | extracted, routed logic, schematic receiver | met, 132 nA margin |
+| detection_current | at most 200 | 170.5 | uA | tt | | extracted, routed logic | met |
 | codes_ordered | at most 0 | 0 | | five processes at 27 C | | extracted core, schematic level shifter | met |
 | process_gap (own row) | at least 1 | 2.017 | shares | five processes at 27 C | | extracted core, schematic level shifter | met |
-| detector_startup (core) | at most 100 | 9.80 | ns | ss | 4.19 to 9.80 | extracted core, schematic level shifter | met |
+| detector_startup (core) | at most 100 | 9.87 | ns | ss | 4.23 to 9.87 | extracted core, schematic level shifter | met |
 | stack_headroom (own row) | at least 0 | 315 | mV | ss | 315 to 361 | extracted core and level shifter | met |
 | comparator_offset | sigma at most 5 | 1.93 | mV | tt, 20 seeds | | extracted comparator | met |
 | logic_bench | at most 0 | 0 | | RTL inside the model | | RTL | met |
 | logic_reset | at most 0 | 0 | | RTL | | RTL | met |
-| model_agreement | at most 10 | 1.29 | % | ss | 0.198 to 1.29 | model against extracted | met |
+| model_agreement | at most 10 | 1.53 | % | ss | 1.06 to 1.53 | model against extracted | met |
 | model_edge_rate (own row) | 1.0 to 2.0 | 1.251 | V/ns | ff | 1.251 to 1.555 | model | met |
+| rx_threshold_rise (own row) | 0.55 to 0.65 | 0.6456 | VDDIO | sf, 105 C, 3.0 V | 0.575 to 0.646 | extracted, schematic receiver | met |
+| rx_threshold_fall (own row) | 0.35 to 0.45 | 0.3779 | VDDIO | fs, -40 C, 3.0 V | 0.378 to 0.420 | extracted, schematic receiver | met |
+| rx_hysteresis (own row) | at least 0.1 | 0.194 | VDDIO | ss, -40 C, 3.0 V | 0.194 to 0.228 | extracted, schematic receiver | met |
+| rx_delay (own row) | at most 1.5 | 1.374 | ns | ss, 105 C, 3.0 V | 0.968 to 1.374 | extracted, schematic receiver | met |
+| rx_delay_match (own row) | at most 0.5 | 0.304 | ns | ss, -40 C, 3.6 V | 0.002 to 0.304 | extracted, schematic receiver | met |
+| rx_powerdown_vdd (own row) | at most 50 | 26.4 | nA | ff, 105 C, 3.0 V | 0.005 to 26.4 | schematic receiver | met |
+| model_rx_agreement (own row) | at most 0.01 | 0.0070 | VDDIO | ss | 0.00075 to 0.0070 | model against extracted, schematic receiver | met |
+| model_rx_threshold_rise, _fall (own rows) | 0.55 to 0.65, 0.35 to 0.45 | 0.6486, 0.3835 | VDDIO | ff, ss | 0.583 to 0.649, 0.384 to 0.420 | model | met |
 | flow_setup_slack | at least 0 | 9.331 | ns | slow | | routed logic | met |
 | flow_hold_slack | at least 0 | 0.130 | ns | fast | | routed logic | met |
 | flow_violations | at most 0 | 0 | | | | routed logic | met |
@@ -96,23 +104,25 @@ every corner also run at -40 and 105 C and at VDDIO 3.0 and 3.6 V.
 
 signoff/core.toml passes DRC and LVS on the drawn core (352 devices and 13 ports match) and
 signoff/driver.toml on the drawn level shifter (10 devices, 6 ports) and driver (164 devices, 11
-ports). The five planted faults are caught: two in the core's schematic and layout script (LVS), a
+ports). The six planted faults are caught: two in the core's schematic and layout script (LVS), a
 bit-1 NMOS unit typed ten times too wide in the driver's schematic (LVS), an off-by-one encoder
-compare (logic bench) and an enable slip in the driver's layout script (row model_edge_rate). At tt
-the whole circuit counts 12 shares on the NMOS side and 13 on the PMOS side, latches Ncode 2 and
-Pcode 3, READY rises 0.70 us after PD falls, and the edges are 1.514 V/ns rising and 1.351 V/ns
-falling (top bench at tt in the same CI run, the run that `make typical` repeats). The top bench
-reads its edges under a 0.5 ns step limit, and the same rising edge read 1.549 V/ns before the
-output units were redrawn, against 1.540 V/ns in the driver bench at code 3 (doc/driver_sweep.csv).
-The slowest edge, 1.185 V/ns at fs, 105 C, 3.6 V, stays outside the stretch window: the encoder fit
-maximises the worst margin within the order bench's constraints, and this condition (NMOS count
-11, code 1) sets it, so no table that keeps the process order does better (doc/detector.rst).
-Outside CI, the top bench at the ends of VREF (0.54 and 0.56 V) and CLK (16 and 24 MHz) meets every
-row at the conditions of least margin (doc/datasheet.rst). Every row of the specification is built
-and every binding row is met. signoff/pending holds two items of this step: the CI time, unmet
-at 1931 s at best against 30 minutes after three attempts, which the benches' run time
-on this machine puts out of reach (doc/cpu_time.rst), and a rule (Mn.e, spacing of wide metal)
-that signoff's DRC does not flag, which an own test checks in its place (doc/failures.rst).
+compare (logic bench), an enable slip in the driver's layout script (row model_edge_rate) and a
+receiver segment on the wrong Ncode bit (row model_rx_threshold_rise). At tt the whole circuit
+counts 12 shares on the NMOS side and 13 on the PMOS side, latches Ncode 2 and Pcode 3, READY rises
+0.70 us after PD falls, and the edges are 1.525 V/ns rising and 1.336 V/ns falling (top bench at tt
+in the same CI run, the run that `make typical` repeats). The top bench integrates with gear since
+the receiver was added (doc/failures.rst), which moved these edges by under 1.5 percent, and reads
+them under a 0.5 ns step limit. The slowest edge, 1.163 V/ns at fs, 105 C, 3.6 V, stays outside
+the stretch window: the encoder fit maximises the worst margin within the order bench's
+constraints, and this condition sets it (doc/detector.rst). The receiver's thresholds, with the
+codes detected in the same run, stay within 0.575 to 0.646 and 0.378 to 0.420 VDDIO at the 20
+conditions (doc/receiver.rst). Outside CI, the top bench at the ends of VREF (0.54 and 0.56 V) and
+CLK (16 and 24 MHz) met every row at the conditions of least margin before the receiver was added
+(doc/datasheet.rst). Every row of the specification is built and every binding row is met.
+signoff/pending holds three items: the CI time, unmet at 1931 s at best against 30 minutes after
+three attempts and now 3345 s with the receiver's benches (doc/cpu_time.rst), a rule (Mn.e,
+spacing of wide metal) that signoff's DRC does not flag, which an own test checks in its place
+(doc/failures.rst), and the drawing of espel_rx, not built yet.
 
 ## Use
 
@@ -144,7 +154,10 @@ CORE_NETLIST=build/extracted/espel_core.spice` runs one wake-up of the extracted
 condition (after `signoff extract signoff/core.toml espel_core`), `tclsh sweeps/encoder_fit.tcl
 -write 1` fits the encoder tables to those counts and the driver sweep's rates, `make mismatch` and
 `make crossings` run the mismatch samples and the crossings of the specification's ranges, and
-`tclsh sweeps/ranges.tcl` runs the top bench at the ends of the VREF and CLK ranges. `make layout-png` draws the
+`tclsh sweeps/ranges.tcl` runs the top bench at the ends of the VREF and CLK ranges, `make
+downshift` the receiver's down-shift alone, `make rx-off` the top bench with the receiver never
+enabled, and `make rx-spread REPORT=...` the receiver with the tt codes held against the detected
+codes of a sign-off report (doc/receiver.rst). `make layout-png` draws the
 layout pictures, `make plots` the datasheet's plots, `make model-bench MODEL_CORNER=ss` runs the
 model against the transistors at one corner, and `make model-grid` runs the model over a dense
 grid of temperature and VDDIO at every process and draws doc/edge_grid.png (record in
