@@ -224,3 +224,17 @@ The clean clone of commit f873d00, with the same benches and decks as 07649fd an
 documents and the pending list only, took 1931 s of CI wall time (63 s for signoff/core.toml, 42 s
 for signoff/driver.toml, 1733 s for signoff/espel.toml, of which 267 s were the faults), with the
 same figures, "118 passed, 0 failed" and SIGNOFF PASS on all three configurations.
+
+Receiver
+--------
+
+The receive path added to the CPU time in four places: the top deck runs 0.5 us longer (4.7 us)
+for the receiver's triangle and steps and integrates with gear, the model bench runs the receiver
+block bench at six code pairs beside its whole circuit, whose deck also gained a triangle, the rx
+bench runs at the 20 conditions for row rx_powerdown_vdd, and the receiver fault reruns the model
+bench at every corner. The model bench at tt took 199 s for its receiver runs and 312 s for its
+whole circuit (commit 413cc8f, two corners side by side). The clean clone of commit 30586e7 took
+3345 s of CI wall time: 2274 s for the rows of signoff/espel.toml and 868 s for its three faults,
+against 1733 s and 267 s for f873d00. The per-bench run times of that run were not taken apart.
+The faults' tail grew most, since the receiver fault and the driver fault each rerun the longer
+model bench at five corners. The CI time stays on the pending list.

@@ -138,6 +138,133 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/espel.toml model --corner CORNER --out
+build/h2_CORNER`` on the working tree of 23 December 2026 (12:10 UTC runs, parent commit 3cd4a05).
+They are the model against the extracted espel_core and espel_comp, with the level shifters,
+pre-driver and output stage as schematics. Rates are in V/ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, model / transistors
+     - tt (27 C, 3.3 V)
+     - ss (-40 C, 3.0 V)
+     - ff (105 C, 3.6 V)
+   * - NMOS count, shares
+     - 12 / 12
+     - 18 / 18
+     - 11 / 11
+   * - PMOS count, shares
+     - 13 / 13
+     - 20 / 20
+     - 11 / 11
+   * - Ncode, Pcode
+     - 2, 3 / 2, 3
+     - 4, 5 / 4, 5
+     - 1, 1 / 1, 1
+   * - READY after PD falls, us
+     - 0.700 / 0.701
+     - 0.850 / 0.851
+     - 0.650 / 0.651
+   * - Rising rate
+     - 1.5514 / 1.5445
+     - 1.4876 / 1.4827
+     - 1.4091 / 1.4052
+   * - Falling rate
+     - 1.3716 / 1.3654
+     - 1.5579 / 1.5480
+     - 1.2551 / 1.2524
+   * - edge_error_pct
+     - 0.453
+     - 0.637
+     - 0.278
+   * - edge_vns
+     - 1.3716
+     - 1.5579
+     - 1.2551
+
+The model's parameters in the same runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter, NMOS / PMOS
+     - tt
+     - ss
+     - ff
+   * - VS, V
+     - 0.7649 / 0.7634
+     - 0.6648 / 0.6515
+     - 0.8471 / 0.8588
+   * - ratio
+     - 0.96876 / 0.96937
+     - 0.96110 / 0.96249
+     - 0.96945 / 0.96935
+   * - V0, V
+     - 0.4332 / 0.4332
+     - 0.4229 / 0.4228
+     - 0.4343 / 0.4343
+   * - VTRIP, V
+     - 0.5450 / 0.5522
+     - 0.5323 / 0.5343
+     - 0.5659 / 0.5696
+   * - Da, Db, mV
+     - 82.3, -16.8 / 87.3, -12.1
+     - 1.4, -48.1 / 9.2, -42.0
+     - 129.4, -14.4 / 129.5, -14.1
+   * - Worst level error against the core run up to the count, mV
+     - 0.69 / 0.56
+     - 0.98 / 0.71
+     - 0.52 / 0.54
+
+A bench run took 160 to 190 s of CPU time (/usr/bin/time around signoff sim, one ngspice thread,
+three corners at once on this design machine): about 2 s for the DC run, 42 to 49 s for the core
+run, 27 s for the eight driver runs, under 1 s for the model and 89 to 110 s for the whole circuit.
+The whole-circuit run now starts first and runs beside the others, which need no result of it. At
+tt with a PRBS run beside it, the bench took 134 s of wall time and 256 s of CPU time, against
+about 230 s of wall time for each corner in the clean-clone CI run of commit f906c1c, where the
+planted driver fault reran the bench at all five corners, four at a time, in 407 s.
+
+``make model-bench MODEL_CORNER=tt`` runs the bench outside CI, and mk/model.mk also builds the
+model's image (``make model``).
+
+The planted fault drv_bit2_enable_slip is a slip in layout/espel_drv.tcl that takes the bit-2 NG
+half's enable from the base leg's enable line, so the four bit-2 NMOS units switch at every Ncode.
+signoff run plants it as a [[fault]] of signoff/espel.toml, rebuilds the layout and simulates the
+patched extraction. In the clean-clone CI run of commit 07649fd the model's edge reached
+2.13 V/ns at tt (Ncode 2 falls with ten units in place of six), and 2 of the 5 corners fell
+outside 1.0 to 2.0 V/ns, so row model_edge_rate fails. The
+schematic slip that it replaces (driver_leg_width_slip, one bit-1 NMOS unit typed 62u wide in
+spice/espel_out.spice) no longer reaches any simulation once the driver is drawn, and stands as an
+LVS fault of signoff/driver.toml, which the same CI run caught (xmn11 and xmn12 merge to 68.2 um in
+the schematic against 12.4 um in the layout).
+
+Receiver
+--------
+
+DIN follows the pad through a Schmitt stage while IE is high and PD low, also before the first
+wake-up, on the codes that the latch holds. Otherwise the stage is held low and so is DIN. The
+stage goes high when the pad reaches the rising threshold and low when it falls to the falling
+one, and DIN follows the stage after the rising or falling delay.
+
+The receiver's NMOS and PMOS units are enabled by the two codes, and its thresholds follow the
+unit ratio (4 + Ncode) / (8 + Pcode). The model therefore reads its thresholds and delays from a
+table against that ratio and interpolates it linearly at the held codes, holding the end values
+beyond the table. The bench fills the table from benches/rx.sp at six code pairs, Ncode 0, 1, 2,
+3, 4 and 6 with Pcode 3 (ratio 0.364 to 0.909), which spans the ratios that the detectors give
+over their sweep (0.444 to 0.778, doc/core_counts.csv). rx.sp measures a threshold as the pad
+level when DIN crosses half VDD on a 300 ns ramp, which includes the receiver's delay. The model
+adds its delay after the threshold, so each table threshold is the measured one less the ramp's
+travel over the delay (delay / 300 ns of VDDIO), and the model crosses where the receiver does on
+a ramp of the same rate.
+
+The ratio does not fix the thresholds alone. At tt, 27 C and 3.3 V the 64 code pairs of rx.sp
+(schematic receiver, extracted level shifters, runs outside CI on the working tree of
+24 December 2026) spread by up to 0.017 VDDIO in the rising threshold at one ratio (0.647 at
+Ncode 0, Pcode 0 against 0.631 at 3, 6, both 0.500). The table at Pcode 3 came within 0.0072 VDDIO
+of every code pair that the detector sweep gives, and within 0.0056 VDDIO of the codes of the five
+corners, in those runs.
+
+The figures below come from ``signoff sim signoff/espel.toml model --corner CORNER --out
 build/m_CORNER`` on commit 413cc8f, the receiver as it stands, with the disabled driver on the
 block bench's pad (10:19 UTC runs, tt and ss side by side with a powerdown run). The receiver runs
 simulate the receiver as a schematic with the extracted level shifters and driver. The whole

@@ -114,7 +114,7 @@ limit bands (0.55 to 0.65 and 0.35 to 0.45 VDDIO) are shaded, and the detected N
 printed at the foot of each condition. doc/rx_spread.csv holds the same figures.
 
 The two sides come from different testbenches. The held thresholds are simulated by the rx bench
-through ``signoff sim`` (schematic receiver, extracted code level shifters). The detected ones are
+through ``signoff sim`` (schematic receiver, extracted code level shifters and driver). The detected ones are
 not simulated again, because the top bench costs about 80 CPU minutes over the 20 conditions.
 They are read from the folder of a ``signoff run`` report of signoff/espel.toml: rows
 rx_threshold_rise and rx_threshold_fall of its values table, and Ncode and Pcode from the top
@@ -131,10 +131,10 @@ The target is not part of CI. It fails when the report is absent, is not that of
 signoff/espel.toml, or lacks either threshold or a run log at any of the 20 conditions. The first
 line of the csv and the plot's title name the report, its verdict, and the commit whose tracked
 files match the report's inputs, or the number of inputs that differ from it. The rx runs stay in
-build/plots/rx_held_*, two at a time, and take about 100 s (185 s CPU).
+build/plots/rx_held_*, two at a time, and took about 5 minutes on commit 30586e7.
 
-The held figures below come from ``make rx-spread`` on the receiver and rx bench of commit
-bceaafa (schematic receiver, extracted code level shifters).
+The held figures below come from ``make rx-spread`` on commit 30586e7 (schematic receiver,
+extracted level shifters and driver).
 
 .. list-table::
    :header-rows: 1
@@ -147,24 +147,21 @@ bceaafa (schematic receiver, extracted code level shifters).
      - Outside the limits
    * - rising
      - 0.55 to 0.65
-     - 0.546 (fs, -40 C, 3.6 V)
-     - 0.704 (sf, 105 C, 3.0 V)
-     - 0.158
-     - 6 of 20
+     - 0.554 (fs, -40 C, 3.6 V)
+     - 0.707 (sf, 105 C, 3.0 V)
+     - 0.153
+     - 7 of 20
    * - falling
      - 0.35 to 0.45
-     - 0.358 (fs, -40 C, 3.6 V)
-     - 0.432 (sf, 105 C, 3.0 V)
-     - 0.074
+     - 0.366 (fs, -40 C, 3.6 V)
+     - 0.439 (sf, 105 C, 3.0 V)
+     - 0.073
      - none
 
-With the codes held, process sets most of the rising spread, because the rising threshold is the
-ratio of NMOS input units to PMOS feedback units: fs lies lowest and sf highest (0.563 and 0.654
-VDDIO at -40 C, 3.0 V). From -40 to 105 C the rising threshold climbs by 0.039 to 0.050 VDDIO at
-every process and the falling one by 0.025 to 0.029 VDDIO, and VDDIO 3.6 V puts the rising
-threshold 0.006 to 0.032 VDDIO lower than 3.0 V. Five conditions lie above the rising band (tt, ff
-and sf at 105 C and 3.0 V, sf at 105 C and 3.6 V, sf at -40 C and 3.0 V) and one below it (fs at
--40 C and 3.6 V).
+With the codes held, process and temperature set most of the rising spread: fs lies lowest and
+sf highest, and every process reads higher at 105 C. The seven conditions above the rising band
+are tt, ss and ff at 105 C and 3.0 V, ff at 105 C and 3.6 V, sf at -40 C and 3.0 V, and sf at
+105 C at both VDDIO ends.
 
 ``make rx-spread`` on the final receiver, with the report of the clean-clone CI run of commit
 30586e7 (SIGNOFF PASS), gives the spreads below over the 20 conditions (held codes from the rx
@@ -178,8 +175,7 @@ falling             0.366 to 0.439 VDDIO  0.378 to 0.420 VDDIO
 ==================  ====================  ====================
 
 The detected codes halve the spread of the rising threshold (0.153 to 0.071 VDDIO) and bring the
-falling one from 0.073 to 0.042 VDDIO. The held-code table above that one comes from an earlier
-form of the receiver.
+falling one from 0.073 to 0.042 VDDIO.
 
 .. figure:: rx_spread.png
 
