@@ -4,8 +4,9 @@ Espel datasheet
 Espel is a 3.3 V GPIO output driver hard macro on IHP SG13G2. It drives its pad with 4 to 11
 sg13_hv output units on each side, and it chooses the number at every wake-up from a measurement
 of its own NMOS and PMOS strength. The 20 to 80 percent edge rate into the specified load then
-stays between 1.0 and 2.0 V/ns at every process corner, supply and junction temperature. The macro
-has no trim and needs no calibration data.
+stays between 1.0 and 2.0 V/ns at every process corner, supply and junction temperature, as long as
+VDDIO and the junction temperature stay where they were at the last wake-up. The macro has no trim
+and needs no calibration data.
 
 Design
 ------
@@ -290,6 +291,10 @@ k has a count of 2k - 1 or 2k shares, and its code is written at that rising edg
 ends when both sides have written their codes, or at step 24 (48 shares), where a side that has
 not decided takes code 7.
 
+The codes hold the edge rate in its window only at the VDDIO and junction temperature of the
+wake-up that set them: after VDDIO or the junction temperature has moved, a new wake-up (a PD
+pulse) must set the codes again.
+
 Drive codes
 ~~~~~~~~~~~
 
@@ -305,10 +310,10 @@ driver.
      - NMOS count (shares)
      - PMOS count (shares)
    * - 0
-     - 1 to 8
+     - 1 to 9
      - 1 to 9
    * - 1
-     - 9 to 11
+     - 10 to 11
      - 10 to 11
    * - 2
      - 12

@@ -4,7 +4,8 @@ Espel is a 3.3 V GPIO output driver hard macro on IHP SG13G2. At every wake-up i
 strength of its own sg13_hv NMOS and PMOS devices with two switched-capacitor detectors, turns the
 two share counts into 3-bit drive codes, and enables 4 to 11 output units on each side, so that the
 20 to 80 percent edge rate into 10 pF stays between 1.0 and 2.0 V/ns at every process corner,
-supply (VDD 1.08 to 1.32 V, VDDIO 3.0 to 3.6 V) and junction temperature (-40 to 105 C). Its
+supply (VDD 1.08 to 1.32 V, VDDIO 3.0 to 3.6 V) and junction temperature (-40 to 105 C), as long
+as VDDIO and the junction temperature stay where they were at the last wake-up. Its
 receiver enables its input devices by the same codes, so that its thresholds stay near 0.6 and
 0.4 VDDIO over process and temperature.
 
